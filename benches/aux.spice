@@ -1,0 +1,29 @@
+Auxiliary stage into a rail held at 760 mV from 100 mV
+.include $ROOT/benches/board.spice
+
+* The chain without its monitor: a rail held above the rising trip would stop the ring,
+* so stop is tied low, the monitor's output below the trip.
+.subckt running vin d1 d2 g1 g2 lx rail vss
+xesro d1 d2 g1 g2 vss esro
+xdickson vin g1 g2 vpump vss dickson
+xcsro vpump vss gate vss csro
+xaux lx gate rail vss aux
+.ends running
+
+xchip vin d1 d2 g1 g2 lx rail_chip 0 running
+vchip rail rail_chip 0
+vhold rail 0 0.76
+
+.ic v(g1)=10m v(g2)=-10m
+
+.control
+save v(xchip.gate) v(xchip.vpump) i(vchip) i(laux)
+tran 20n 1.9m 0 20n
+let i_rail = -i(vchip)
+let i_aux = i(laux)
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata aux.txt v(xchip.gate) v(xchip.vpump) i_rail i_aux
+.endc
+.end

@@ -1,0 +1,24 @@
+Whole chain at 100 mV, rail held at 400 mV until the pump settles, then released
+.include $ROOT/cells/piekick.spice
+.include $ROOT/benches/board.spice
+.param t_release=1.5m
+
+xchip vin d1 d2 g1 g2 lx rail 0 piekick
+
+* rail hold, released once the pump has settled
+vhold hold 0 0.4
+vrelease release 0 pwl(0 1 {t_release} 1 {t_release+1u} 0)
+shold hold rail release 0 holdswitch
+.model holdswitch sw(vt=0.5 vh=0.1 ron=10 roff=1e12)
+
+.ic v(g1)=10m v(g2)=-10m
+
+.control
+save v(g1) v(rail) v(release) v(xchip.vpump) v(xchip.gate) v(xchip.stop)
+tran 20n 1.9m 0 20n
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata chain.txt v(g1) v(rail) v(release) v(xchip.vpump) v(xchip.gate) v(xchip.stop)
+.endc
+.end

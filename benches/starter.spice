@@ -1,0 +1,23 @@
+Starter current, running with the rail held at 400 mV, then stopped at 760 mV
+.include $ROOT/cells/piekick.spice
+.include $ROOT/benches/board.spice
+.param t_switch=1.7m
+
+xchip vin d1 d2 g1 g2 lx rail_chip 0 piekick
+vchip rail rail_chip 0
+vhold hold 0 pwl(0 0.4 {t_switch} 0.4 {t_switch+1u} 0.76)
+rhold hold rail 1
+
+.ic v(g1)=10m v(g2)=-10m
+
+.control
+save v(xchip.gate) v(hold) i(v.xchip.vsense_pump) i(vchip)
+tran 20n 2.1m 0 20n
+let i_pump = i(v.xchip.vsense_pump)
+let i_rail = i(vchip)
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata starter.txt v(xchip.gate) v(hold) i_pump i_rail
+.endc
+.end

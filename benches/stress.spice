@@ -1,0 +1,24 @@
+Device stress at 200 mV, from a cold step and from the rail just below the trip
+.include $ROOT/cells/piekick.spice
+.include $ROOT/benches/board.spice
+.param hold_on=0 t_release=1.2m
+
+xchip vin d1 d2 g1 g2 lx rail 0 piekick
+
+* rail hold at 660 mV for the second run, released once the pump has settled
+vhold hold 0 0.66
+vrelease release 0 pwl(0 {hold_on} {t_release} {hold_on} {t_release+1u} 0)
+shold hold rail release 0 holdswitch
+.model holdswitch sw(vt=0.5 vh=0.1 ron=10 roff=1e12)
+
+.ic v(g1)=10m v(g2)=-10m
+
+.control
+tran 20n 2m 0 20n
+write stress_cold.raw
+alterparam hold_on=1
+reset
+tran 20n 2m 0 20n
+write stress_warm.raw
+.endc
+.end

@@ -1,0 +1,122 @@
+Design review
+=============
+
+The plan was reviewed against the specification before design, by reading and hand arithmetic, and a second
+reading added three cases. Each finding is kept below with its failing case, its severity, the fix taken (or the
+reason there is none) and the test or run that covers it. No limit of the specification was eased for any of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A 1.2 uA starter pulls a 2.1 to 2.5 Mohm pump output to 0 to 0.44 V at typical.
+     - serious
+     - Every load on vpump is budgeted to 0.4 uA (0.3 uA at typical), stage capacitors are 10 to 20 pF with
+       R_T at most 2 Mohm, and vpump is budgeted at 0.9 V or more.
+     - esro bench (vpump with the real csro and switch as load) and the chain bench, which gives no figure when
+       vpump falls below 0.9 V; the clamp bench at every corner.
+   * - R2
+     - Pump loading cancels the ESRO step-up: a 1.2 uA pump takes about 11 uW and leaves 0.35 to 0.5 V of phase.
+     - serious
+     - Same load budget, and the swing budget (0.7 V peak to peak at 100 mV) is stated with the real pump and
+       starter as load.
+     - esro bench, loaded by the whole chain.
+   * - R3
+     - One auxiliary packet of half a ring period at 200 mV carries 0.8 to 1.2 nC and takes lx to 2.0 to 2.7 V.
+     - serious
+     - The gate on-time comes from a one-shot in csro, starved from vpump so it shortens at 200 mV, and the
+       ring runs at 90 kHz or more.
+     - stress bench at 200 mV at every corner, cold and from the rail just below the trip, printing the peak
+       current of every packet and the rail and lx peaks; aux bench printing charge per packet.
+   * - R4
+     - A plain lvt diode stack cannot keep the clamp between 1.2 and 1.9 V at every corner.
+     - serious
+     - Clamp budget restated (50 nA at 1.0 V at ff, 70 C; 1.9 V at ss, 0 C with 200 mV input) and built as a
+       diode stack driving a shunt NMOS (case 3 below).
+     - clamp bench (own row clamp_leak) and the stress bench's vpump peak (own row clamp_hold).
+   * - R5
+     - The chain bench could pass with no working ESRO or pump, because a preset vpump and rail run the ring.
+     - serious
+     - The chain bench holds the rail at 400 mV from a bench source while the real pump settles, then releases
+       it, and gives no figure if vpump or the phase swing fall below budget after the release.
+     - chain bench, and the test ``test_g1_open_fails_rail_lift`` (the pump's phi taken off g1 by a patch
+       applied to a copy), which must leave rail_lift unmet at slow_cold.
+   * - R6
+     - The 60 mV ESRO figure grew from an unset seed of about 0.1 uV and moved with solver tolerances.
+     - serious
+     - The esro bench seeds the differential mode with 20 mV between g1 and g2, runs 600 cycles and refuses
+       phi_vpp_mv while the envelope moves by more than 5% over the last 40 cycles. coldstart injects a seeded
+       noise current on each phase.
+     - esro bench at 60 mV at every corner (prints envelope_pct); coldstart at typical.
+   * - R7
+     - The reference's mismatch alone (about 5.3% sigma) overran the trip window.
+     - serious
+     - Reference mismatch budget of 2% at 3 sigma, with gate areas of 6 um2 (svt) and 15 um2 (lvt or native).
+     - monitor bench, 16 mismatch samples at each corner and at 0 and 70 C, printing vref_mv beside the trip.
+   * - R8
+     - The specification allows three off-chip inductors, the two-stage ESRO needs four.
+     - serious
+     - None yet. The five-inductor ring is built because its equations and start condition are known.
+     - signoff/pending (three_inductors) and the datasheet.
+   * - m1
+     - A 5 pF stage capacitor breaks the R_T budget.
+     - minor
+     - Stage capacitors are 10 to 20 pF.
+     - esro bench (frequency) and cells/dickson.spice.
+   * - m2
+     - Ideal stand-ins (a fixed sink for the csro, a Thevenin pump) hide R1 and R2.
+     - minor
+     - Every chain bench drives a block from its real previous stage. The aux bench leaves the monitor out,
+       because a rail held at 760 mV would stop the ring, and ties stop low.
+     - bench decks in benches/.
+   * - m3
+     - C dV/dt at 600 mV means nothing, since the rail crosses it within one packet.
+     - minor
+     - The model's agreement is taken on the average current with the rail held at 600 mV.
+     - model bench (not built yet, signoff/pending).
+   * - m4
+     - res_xhigh_po loses its temperature coefficient in ngspice.
+     - minor
+     - Put back in every cell (case 1 below).
+     - ``test_every_xhigh_po_carries_the_drift``.
+   * - m5
+     - One packet at power-up can put the rail into the hysteresis window while the reference settles.
+     - minor
+     - coldstart takes the trip only from a stop edge with the rail above 0.5 V.
+     - coldstart bench and its post script.
+   * - m6
+     - Pump diode reverse voltage follows the phase swing, not the clamp.
+     - minor
+     - The stress figure covers every 1.8 V device of the netlist, pump diodes included.
+     - stress bench.
+   * - m7
+     - A fault on the model bench reruns the model at every corner.
+     - minor
+     - The model bench must stay short.
+     - model bench (not built yet).
+   * - C1
+     - The resistor drift is left to hand margins while budgets equal the row limits. At fast_hot the bias
+       resistance is 11% below the simulated one, so the auxiliary current falls by about 11%. At slow_cold and
+       200 mV the one-shot is 7% longer and the packet grows by about 14%.
+     - serious
+     - Every res_xhigh_po in the cells scales its length by 1 - 2.5e-3 (T - 27), with T the simulation
+       temperature, so every bench carries the drift.
+     - ``test_every_xhigh_po_carries_the_drift`` and every bench at slow_cold and fast_hot.
+   * - C2
+     - The stress rows pass when the chain does not run at 200 mV, because a dead chain sees no stress.
+     - serious
+     - The stress bench gives no figure unless, in each of its two runs, the gate pulses, the rail trips the
+       monitor, the ring stops for three periods and vpump has settled.
+     - stress post script and ``test_stress_withholds_figures_of_a_dead_chain``.
+   * - C3
+     - A plain diode stack cannot meet both clamp limits: sized for 50 nA at 1.0 V it sinks only 0.5 to 1 uA at
+       1.9 V, while the pump delivers about 3 uA there at 200 mV.
+     - serious
+     - The diode stack with a res_xhigh_po pull-down drives the gate of a wide shunt NMOS from vpump to vss.
+     - clamp bench (own row clamp_leak, at every corner) and own row clamp_hold on the stress bench's vpump.

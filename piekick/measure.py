@@ -1,0 +1,310 @@
+"""Measurements on the waveforms that the benches write."""
+
+import re
+from pathlib import Path
+
+import numpy as np
+from scipy.integrate import trapezoid
+
+
+class MeasureError(ValueError):
+    """A waveform that cannot give the figure asked of it."""
+
+
+# waveform files
+
+def read_table(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames, by name."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such waveform file")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise MeasureError(f"{path}: empty waveform file")
+    names = [name.lower() for name in lines[0].split()]
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable number ({error})") from None
+    if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != len(names):
+        raise MeasureError(f"{path}: expected {len(names)} columns and at least two rows")
+    return {name: data[:, column] for column, name in enumerate(names)}
+
+
+def read_raw(path):
+    """Real vectors of an ngspice binary or ASCII raw file, by lower-case name."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such raw file")
+    blob = path.read_bytes()
+    names, points, count, at = [], None, None, 0
+    while True:
+        end = blob.find(b"\n", at)
+        if end < 0:
+            raise MeasureError(f"{path}: raw header has no data section")
+        line = blob[at:end].decode(errors="replace")
+        at = end + 1
+        key = line.split(":", 1)[0].strip().lower()
+        if key == "flags" and "complex" in line.lower():
+            raise MeasureError(f"{path}: complex raw data is not a transient")
+        if key == "no. variables":
+            count = int(line.split(":", 1)[1])
+        elif key == "no. points":
+            points = int(line.split(":", 1)[1])
+        elif key == "variables":
+            for _ in range(count or 0):
+                end = blob.find(b"\n", at)
+                words = blob[at:end].decode().split()
+                at = end + 1
+                names.append(words[1].lower())
+        elif key in ("binary", "values"):
+            break
+    if not names or points is None or len(names) != count:
+        raise MeasureError(f"{path}: raw header is incomplete")
+    if key == "binary":
+        if len(blob) - at < 8 * points * count:
+            raise MeasureError(f"{path}: raw data is cut short")
+        data = np.frombuffer(blob, dtype="<f8", count=points * count, offset=at).reshape(points, count)
+    else:
+        numbers = re.findall(rb"[-+]?\d[\d.]*(?:[eE][-+]?\d+)?", blob[at:])
+        values = [float(word) for word in numbers]
+        # each point starts with its index
+        if len(values) != points * (count + 1):
+            raise MeasureError(f"{path}: raw data is cut short")
+        data = np.array(values).reshape(points, count + 1)[:, 1:]
+    return {name: data[:, column] for column, name in enumerate(names)}
+
+
+def _checked(t, v):
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise MeasureError("time and signal must be one-dimensional and of equal length")
+    if not np.all(np.isfinite(t)) or not np.all(np.isfinite(v)):
+        raise MeasureError("waveform holds a non-finite value")
+    if np.any(np.diff(t) < 0):
+        raise MeasureError("time runs backwards")
+    return t, v
+
+
+# crossings
+
+def crossings(t, v, level, edge="rise"):
+    """Times at which v crosses level, interpolated linearly; edge is rise, fall or both."""
+    if edge not in ("rise", "fall", "both"):
+        raise MeasureError(f"edge must be rise, fall or both, not {edge!r}")
+    t, v = _checked(t, v)
+    above = v > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    if edge == "rise":
+        index = index[above[index + 1]]
+    elif edge == "fall":
+        index = index[~above[index + 1]]
+    fraction = (level - v[index]) / (v[index + 1] - v[index])
+    return t[index] + fraction * (t[index + 1] - t[index])
+
+
+def value_at(t, v, when):
+    t, v = _checked(t, v)
+    if np.any((np.asarray(when) < t[0]) | (np.asarray(when) > t[-1])):
+        raise MeasureError("asked for a value outside the run")
+    return np.interp(when, t, v)
+
+
+# ESRO swing
+
+def swing(t, v, cycles=20, envelope=0.05):
+    """Peak-to-peak of the last cycles, frequency, and the envelope's change across them.
+
+    The last 2*cycles periods are split in halves; a change of the mean peak-to-peak between the
+    halves larger than envelope (as a fraction) means the oscillation is still growing or dying.
+    """
+    t, v = _checked(t, v)
+    tail = v[t >= t[-1] - 0.3 * (t[-1] - t[0])]
+    middle = 0.5 * (tail.max() + tail.min())
+    edges = crossings(t, v, middle, "rise")
+    if edges.size < 2 * cycles + 1:
+        raise MeasureError(f"only {max(edges.size - 1, 0)} cycles, {2 * cycles} needed")
+    edges = edges[-(2 * cycles + 1):]
+    heights = []
+    for start, stop in zip(edges[:-1], edges[1:]):
+        inside = (t >= start) & (t <= stop)
+        heights.append(v[inside].max() - v[inside].min())
+    heights = np.array(heights)
+    early, late = heights[:cycles].mean(), heights[cycles:].mean()
+    change = abs(late - early) / late if late > 0 else np.inf
+    frequency = cycles / (edges[-1] - edges[cycles])
+    return {"vpp": late, "frequency": frequency, "envelope_change": change, "steady": change <= envelope}
+
+
+# rail monitor
+
+def trip_points(t, rail, stop):
+    """Rail voltages at which stop rises (first) and then falls (first after that); stop judged at half the rail."""
+    t, rail = _checked(t, rail)
+    t, stop = _checked(t, stop)
+    relative = stop - 0.5 * rail
+    rises = crossings(t, relative, 0.0, "rise")
+    if rises.size == 0:
+        raise MeasureError("stop never rose")
+    falls = crossings(t, relative, 0.0, "fall")
+    falls = falls[falls > rises[0]]
+    if falls.size == 0:
+        raise MeasureError("stop never fell after it rose")
+    rise, fall = float(np.interp(rises[0], t, rail)), float(np.interp(falls[0], t, rail))
+    return {"rise": rise, "fall": fall, "hysteresis": rise - fall, "t_rise": float(rises[0]), "t_fall": float(falls[0])}
+
+
+def stop_low_below(t, rail, stop, trip):
+    """Largest stop voltage seen while the rail is below trip, before the rail first reaches it."""
+    t, rail = _checked(t, rail)
+    t, stop = _checked(t, stop)
+    reached = np.nonzero(rail >= trip)[0]
+    end = t[reached[0]] if reached.size else t[-1]
+    below = (rail < trip) & (t < end)
+    return float(stop[below].max()) if below.any() else 0.0
+
+
+# packets
+
+def pulses(t, gate, level):
+    """(start, stop) of every gate pulse above level; a pulse still high at the end is left out."""
+    rises = crossings(t, gate, level, "rise")
+    falls = crossings(t, gate, level, "fall")
+    found = []
+    for rise in rises:
+        after = falls[falls > rise]
+        if after.size:
+            found.append((float(rise), float(after[0])))
+    return found
+
+
+def packets(t, current, gate, level):
+    """Charge and peak of current in each gate period, from one gate rise to the next."""
+    t, current = _checked(t, current)
+    edges = crossings(t, gate, level, "rise")
+    if edges.size < 2:
+        raise MeasureError("fewer than two gate pulses")
+    found = []
+    for start, stop in zip(edges[:-1], edges[1:]):
+        inside = (t >= start) & (t <= stop)
+        found.append({"start": float(start), "charge": float(trapezoid(current[inside], t[inside])),
+                      "peak": float(current[inside].max())})
+    return found
+
+
+def average(t, current, start, stop):
+    """Mean of current from start to stop."""
+    t, current = _checked(t, current)
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasureError("averaging window lies outside the run")
+    grid = np.union1d(t[(t > start) & (t < stop)], [start, stop])
+    return float(trapezoid(np.interp(grid, t, current), grid) / (stop - start))
+
+
+def last_edge(t, gate, level, periods=3):
+    """Time of the last gate edge, provided the run goes on for periods ring periods after it."""
+    edges = np.sort(crossings(t, gate, level, "both"))
+    rises = crossings(t, gate, level, "rise")
+    if rises.size < 2:
+        raise MeasureError("fewer than two gate pulses")
+    period = float(np.median(np.diff(rises)))
+    if t[-1] - edges[-1] < periods * period:
+        raise MeasureError(f"the run ends {(t[-1] - edges[-1]) * 1e6:.3g} us after the last gate edge, "
+                           f"less than {periods} periods of {period * 1e6:.3g} us")
+    return float(edges[-1]), period
+
+
+# device stress
+
+STRESS_CLASSES = {
+    "1v8": re.compile(r"sky130_fd_pr__[np]fet_01v8\w*$"),
+    "native": re.compile(r"sky130_fd_pr__nfet_03v3_nvt$"),
+}
+
+
+def _cards(text):
+    """Lines of a netlist with continuations joined and comments dropped."""
+    lines = []
+    for line in text.splitlines():
+        line = re.sub(r"\s(\$|;).*", "", line).rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+") and lines:
+            lines[-1] += " " + line.lstrip()[1:]
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def _nodes_and_model(words):
+    """Nodes and subcircuit name of an x card (the first word with '=' ends the nodes)."""
+    plain = []
+    for word in words[1:]:
+        if "=" in word or word.lower() == "params:":
+            break
+        plain.append(word.lower())
+    if len(plain) < 2:
+        raise MeasureError(f"x card with no nodes: {' '.join(words)}")
+    return plain[:-1], plain[-1]
+
+
+def devices(text, classes=STRESS_CLASSES):
+    """(class, instance, [terminal nodes]) of every kit transistor in a netlist, flattened from its top level."""
+    subcircuits, top, stack = {}, [], []
+    for line in _cards(text):
+        words = line.split()
+        first = words[0].lower()
+        if first == ".subckt":
+            stack.append((words[1].lower(), [word.lower() for word in words[2:] if "=" not in word], []))
+        elif first == ".ends":
+            if not stack:
+                raise MeasureError(".ends with no .subckt")
+            name, ports, body = stack.pop()
+            subcircuits[name] = (ports, body)
+        elif first.startswith("x"):
+            (stack[-1][2] if stack else top).append(words)
+        elif first == ".control":
+            break
+    if stack:
+        raise MeasureError(f".subckt {stack[-1][0]} has no .ends")
+    found = []
+
+    def walk(cards, path, mapping):
+        for words in cards:
+            nodes, model = _nodes_and_model(words)
+            nodes = [mapping.get(node, node if node == "0" or not path else f"{path}.{node}") for node in nodes]
+            instance = f"{path}.{words[0].lower()}" if path else words[0].lower()
+            kind = next((name for name, pattern in classes.items() if pattern.match(model)), None)
+            if kind:
+                found.append((kind, instance, nodes))
+            elif model in subcircuits:
+                ports, body = subcircuits[model]
+                if len(ports) != len(nodes):
+                    raise MeasureError(f"{instance} gives {len(nodes)} nodes to {model}, which has {len(ports)}")
+                walk(body, instance, dict(zip(ports, nodes)))
+
+    walk(top, "", {})
+    return found
+
+
+def stress(devices_found, waves):
+    """Largest voltage between any two terminals of each class's devices, and the device that sees it."""
+    worst = {}
+    for kind, instance, nodes in devices_found:
+        traces = []
+        for node in nodes:
+            if node in ("0", "gnd"):
+                traces.append(0.0)
+            elif f"v({node})" in waves:
+                traces.append(waves[f"v({node})"])
+            elif node in waves:
+                traces.append(waves[node])
+            else:
+                raise MeasureError(f"no waveform for node {node} of {instance}")
+        peak = 0.0
+        for first in range(len(traces)):
+            for second in range(first + 1, len(traces)):
+                peak = max(peak, float(np.max(np.abs(np.asarray(traces[first]) - traces[second]))))
+        if kind not in worst or peak > worst[kind][0]:
+            worst[kind] = (peak, instance)
+    return worst

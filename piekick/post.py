@@ -1,0 +1,248 @@
+"""Figures of the benches, from the waveforms each deck writes in its run folder."""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure
+from .measure import MeasureError
+
+# budgets that a chain run must hold before its figures count
+VPUMP_MIN = 0.9
+PHASE_VPP_MIN = 0.7
+GATE_LEVEL = 0.5
+SETTLED_FRACTION = 0.02
+
+
+def folder():
+    where = os.environ.get("SIGNOFF_DIR")
+    if not where:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    return Path(where)
+
+
+def emit(name, value):
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} is not a number")
+    print(f"{name} = {value:.6g}")
+
+
+def deck_parameters(text):
+    """Numeric .param values of a deck, last one winning."""
+    found = {}
+    for line in re.findall(r"(?im)^\.param\s+(.*)$", text):
+        for name, value in re.findall(r"(\w+)\s*=\s*([-+0-9.eE]+[a-zA-Z]*)(?=\s|$)", line):
+            found[name.lower()] = spice_number(value)
+    return found
+
+
+def spice_number(word):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?[a-zA-Z]*", word.strip(), re.I)
+    if not match:
+        raise MeasureError(f"not a SPICE number: {word}")
+    return float(match[1]) * scale.get((match[2] or "").lower(), 1.0)
+
+
+def release_time(waves, name="v(release)"):
+    if name not in waves:
+        raise MeasureError(f"the waveform has no {name}")
+    times = measure.crossings(waves["time"], waves[name], 0.5, "fall")
+    if times.size != 1:
+        raise MeasureError(f"{name} must fall exactly once, fell {times.size} times")
+    return float(times[0])
+
+
+def cycle_heights(t, v, start):
+    """Peak-to-peak of each full cycle of v after start."""
+    keep = t >= start
+    t, v = t[keep], v[keep]
+    middle = 0.5 * (v.max() + v.min())
+    edges = measure.crossings(t, v, middle, "rise")
+    return np.array([np.ptp(v[(t >= a) & (t <= b)]) for a, b in zip(edges[:-1], edges[1:])])
+
+
+def settled(t, v, window):
+    """Whether v moved by less than SETTLED_FRACTION over the last window of the run."""
+    late = t >= t[-1] - window
+    return np.ptp(v[late]) <= SETTLED_FRACTION * max(abs(v[late]).max(), 1e-9)
+
+
+# benches
+
+def esro(where):
+    waves = measure.read_table(where / "esro.txt")
+    text = (where / "run.log").read_text(errors="replace")
+    found = re.search(r"(?m)^c2_pf\s*=\s*(\S+)", text)
+    if not found:
+        raise MeasureError("the deck printed no c2_pf")
+    c2 = float(found[1]) * 1e-12
+    board = deck_parameters((where / "run.sp").read_text(errors="replace"))
+    inductance = board["l_esro1"] + board["l_esro2"]
+    result = measure.swing(waves["time"], waves["v(g1)"], cycles=20)
+    emit("envelope_pct", 100 * result["envelope_change"])
+    emit("f_khz", result["frequency"] / 1e3)
+    emit("f0_khz", 1 / (2 * math.pi * math.sqrt(c2 * inductance)) / 1e3)
+    emit("vpump_v", float(waves["v(xchip.vpump)"][-1]))
+    start = waves["time"][-1] - 20 / result["frequency"]
+    emit("i_in_ua", 1e6 * measure.average(waves["time"], waves["i_in"], start, waves["time"][-1]))
+    if not result["steady"]:
+        raise MeasureError(f"envelope still moves by {100 * result['envelope_change']:.3g}% over the last 40 cycles, "
+                           "so no phi_vpp_mv")
+    emit("phi_vpp_mv", 1e3 * result["vpp"])
+
+
+def chain(where):
+    waves = measure.read_table(where / "chain.txt")
+    t = waves["time"]
+    release = release_time(waves)
+    after = t >= release
+    low_pump = float(waves["v(xchip.vpump)"][after].min())
+    heights = cycle_heights(t, waves["v(g1)"], release)
+    emit("vpump_min_v", low_pump)
+    emit("phi_vpp_min_v", float(heights.min()) if heights.size else 0.0)
+    if low_pump < VPUMP_MIN or not heights.size or heights.min() < PHASE_VPP_MIN:
+        raise MeasureError(f"vpump fell to {low_pump:.3g} V or the phase swing to {heights.min() if heights.size else 0:.3g} V "
+                           f"after the release, below {VPUMP_MIN} V and {PHASE_VPP_MIN} V, so no chain figure")
+    gate = waves["v(xchip.gate)"]
+    edge, period = measure.last_edge(t, gate, GATE_LEVEL * gate.max(), periods=3)
+    emit("ring_period_us", period * 1e6)
+    emit("t_stop_us", (edge - release) * 1e6)
+    emit("v_rail_peak_mv", 1e3 * float(waves["v(rail)"][after].max()))
+
+
+def coldstart(where):
+    waves = measure.read_table(where / "coldstart.txt")
+    t, rail, stop = waves["time"], waves["v(rail)"], waves["v(xchip.stop)"]
+    emit("v_rail_peak_mv", 1e3 * float(rail.max()))
+    emit("vpump_end_v", float(waves["v(xchip.vpump)"][-1]))
+    rises = measure.crossings(t, stop - 0.5 * rail, 0.0, "rise")
+    # a stop that rises while the rail is still under 0.5 V is the reference settling, not a trip
+    rises = [time for time in rises if np.interp(time, t, rail) > 0.5]
+    if not rises:
+        raise MeasureError("the rail never tripped the monitor, so no t_trip_ms")
+    emit("t_trip_ms", rises[0] * 1e3)
+
+
+def aux(where):
+    waves = measure.read_table(where / "aux.txt")
+    t, gate, current = waves["time"], waves["v(xchip.gate)"], waves["i_rail"]
+    packets = measure.packets(t, current, gate, GATE_LEVEL * gate.max())
+    if len(packets) < 11:
+        raise MeasureError(f"only {len(packets)} gate periods, 11 needed")
+    # the first packet starts from the bench's own set-up, so it is left out
+    last = packets[-10:]
+    end = last[-1]["start"] + (last[-1]["start"] - last[-2]["start"])
+    emit("i_rail_ua", 1e6 * measure.average(t, current, last[0]["start"], min(end, t[-1])))
+    emit("q_packet_nc", 1e9 * float(np.mean([packet["charge"] for packet in last])))
+    emit("ring_khz", 1e-3 * (len(last) - 1) / (last[-1]["start"] - last[0]["start"]))
+    inductor = waves["i_aux"]
+    emit("i_peak_ma", 1e3 * float(inductor[t >= last[0]["start"]].max()))
+
+
+def starter(where):
+    waves = measure.read_table(where / "starter.txt")
+    t, gate = waves["time"], waves["v(xchip.gate)"]
+    hold = waves["v(hold)"]
+    change = measure.crossings(t, hold, 0.58, "rise")
+    if change.size != 1:
+        raise MeasureError("the rail set-point must step up exactly once")
+    switch = float(change[0])
+    running = t < switch
+    rises = measure.crossings(t[running], gate[running], GATE_LEVEL * gate.max(), "rise")
+    if rises.size < 11:
+        raise MeasureError(f"only {max(rises.size - 1, 0)} ring periods while running, 10 needed")
+    emit("i_pump_ua", 1e6 * measure.average(t, waves["i_pump"], rises[-11], rises[-1]))
+    window = (t[-1] - switch) / 2
+    late_edges = measure.crossings(t, gate, GATE_LEVEL * gate.max(), "both")
+    if late_edges.size and late_edges[-1] > t[-1] - window:
+        raise MeasureError("the ring still runs in the stopped window")
+    emit("i_rail_na", 1e9 * measure.average(t, waves["i_rail"], t[-1] - window, t[-1]))
+
+
+def _netlist(where):
+    text = (where / "run.sp").read_text(errors="replace")
+    cells = where / "cells.spice"
+    if not cells.is_file():
+        raise MeasureError("the run folder has no cells.spice")
+    return cells.read_text(errors="replace") + "\n" + text
+
+
+def stress(where):
+    found = measure.devices(_netlist(where))
+    for kind in measure.STRESS_CLASSES:
+        if not any(device[0] == kind for device in found):
+            raise MeasureError(f"the netlist has no {kind} device")
+    worst, problems = {}, []
+    for run in ("cold", "warm"):
+        waves = measure.read_raw(where / f"stress_{run}.raw")
+        t = waves["time"]
+        gate, stop, rail = waves["v(xchip.gate)"], waves["v(xchip.stop)"], waves["v(rail)"]
+        pulses = measure.pulses(t, gate, GATE_LEVEL)
+        trips = measure.crossings(t, stop - 0.5 * rail, 0.0, "rise")
+        trips = trips[np.interp(trips, t, rail) > 0.5] if trips.size else trips
+        if not pulses:
+            problems.append(f"{run}: the gate never pulsed")
+        if not trips.size:
+            problems.append(f"{run}: the rail never tripped the monitor")
+        else:
+            try:
+                measure.last_edge(t, gate, GATE_LEVEL, periods=3)
+            except MeasureError as error:
+                problems.append(f"{run}: the ring did not stop ({error})")
+        if not settled(t, waves["v(xchip.vpump)"], 0.1 * t[-1]):
+            problems.append(f"{run}: vpump had not settled by the end")
+        for kind, (peak, instance) in measure.stress(found, waves).items():
+            if kind not in worst or peak > worst[kind][0]:
+                worst[kind] = (peak, f"{run} {instance}")
+        current = waves["i(vlx)"] if "i(vlx)" in waves else None
+        if current is None:
+            raise MeasureError("the raw file has no i(vlx)")
+        peaks = [float(current[(t >= start) & (t <= stop_time + 5e-6)].max()) for start, stop_time in pulses]
+        print(f"* {run}: {len(pulses)} packets, peak currents (mA) " + " ".join(f"{1e3 * peak:.3g}" for peak in peaks))
+        emit(f"i_packet_peak_{run}_ma", 1e3 * max(peaks) if peaks else 0.0)
+        emit(f"rail_peak_{run}_v", float(rail.max()))
+        emit(f"lx_peak_{run}_v", float(waves["v(lx)"].max()))
+        emit(f"vpump_max_{run}_v", float(waves["v(xchip.vpump)"].max()))
+    for kind, (peak, where_seen) in worst.items():
+        print(f"* worst {kind}: {peak:.4g} V at {where_seen}")
+    if problems:
+        raise MeasureError("no stress figure, because the chain did not do its job: " + "; ".join(problems))
+    emit("v1v8_max_v", worst["1v8"][0])
+    emit("vnative_max_v", worst["native"][0])
+
+
+def monitor(where):
+    waves = measure.read_table(where / "monitor.txt")
+    t, rail, stop = waves["time"], waves["v(rail)"], waves["v(stop)"]
+    points = measure.trip_points(t, rail, stop)
+    emit("trip_rise_mv", 1e3 * points["rise"])
+    emit("trip_fall_mv", 1e3 * points["fall"])
+    emit("hysteresis_mv", 1e3 * points["hysteresis"])
+    emit("vref_mv", 1e3 * float(np.interp(points["t_rise"], t, waves["v(xdut.vref)"])))
+    emit("stop_below_trip_mv", 1e3 * measure.stop_low_below(t, rail, stop, points["rise"] - 0.01))
+
+
+BENCHES = {"esro": esro, "chain": chain, "coldstart": coldstart, "aux": aux, "starter": starter, "stress": stress,
+           "monitor": monitor}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m piekick.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[0]](folder())
+    except (MeasureError, OSError, KeyError) as error:
+        print(f"error: {argv[0]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

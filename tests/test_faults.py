@@ -1,0 +1,39 @@
+"""Planted bugs, each applied to a copy of the project, that a bench must catch."""
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def patched_copy(tmp_path, patch):
+    copy = tmp_path / "piekick"
+    shutil.copytree(ROOT, copy, ignore=shutil.ignore_patterns("build", ".git", "__pycache__", ".pytest_cache", "results"))
+    done = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests/faults" / patch)], cwd=copy, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return copy
+
+
+def figures(text, bench):
+    return {name: float(value) for name, value in re.findall(rf"(?m)^\s*{bench}\.(\w+)\s*=\s*(\S+)", text)
+            if re.fullmatch(r"[-+0-9.eE]+", value)}
+
+
+def sim(copy, bench, corner):
+    done = subprocess.run(["signoff", "sim", "signoff/piekick.toml", bench, "--corner", corner], cwd=copy,
+                          capture_output=True, text=True, timeout=1800)
+    return done.stdout + done.stderr
+
+
+@pytest.mark.slow
+def test_g1_open_fails_rail_lift(tmp_path):
+    copy = patched_copy(tmp_path, "g1_open.patch")
+    assert "xdickson vin vss g2 vpump vss dickson" in (copy / "cells/piekick.spice").read_text()
+    text = sim(copy, "chain", "slow_cold")
+    found = figures(text, "chain")
+    # either the chain bench refuses its figures or the rail misses 600 mV
+    assert "v_rail_peak_mv" not in found or found["v_rail_peak_mv"] < 600, text

@@ -1,0 +1,115 @@
+import re
+import struct
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from piekick import post
+from piekick.measure import MeasureError
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def test_spice_numbers():
+    assert post.spice_number("470u") == pytest.approx(470e-6)
+    assert post.spice_number("2.2m") == pytest.approx(2.2e-3)
+    assert post.spice_number("1meg") == pytest.approx(1e6)
+    assert post.spice_number("5") == pytest.approx(5.0)
+    with pytest.raises(MeasureError):
+        post.spice_number("abc")
+
+
+def test_deck_parameters_last_one_wins():
+    found = post.deck_parameters(".param l_esro1=470u q_coil=20\n.param vdd=0.1\n.param vdd=0.06 t={1m}\n")
+    assert found["q_coil"] == pytest.approx(20)
+    assert "t" not in found
+    assert found["l_esro1"] == pytest.approx(470e-6)
+    assert found["vdd"] == pytest.approx(0.06)
+
+
+def test_emit_refuses_nan(capsys):
+    with pytest.raises(MeasureError):
+        post.emit("x", float("nan"))
+
+
+def test_every_xhigh_po_carries_the_drift():
+    """Each string of res_xhigh_po ends in a series element that scales with rtc."""
+    found = 0
+    for path in sorted((ROOT / "cells").glob("*.spice")):
+        text = path.read_text()
+        resistors = re.findall(r"(?im)^x\S*\s+(\S+)\s+(\S+)\s+\S+\s+sky130_fd_pr__res_xhigh_po\b", text)
+        if not resistors:
+            continue
+        found += len(resistors)
+        assert re.search(r"(?im)^\.param\s+rtc\s*=\s*'1 - 2\.5e-3\*\(temper - 27\)'", text), path.name
+        drifts = re.findall(r"(?im)^r\S*\s+(\S+)\s+(\S+)\s+r=\{[^}]*\(rtc - 1\)[^}]*\}", text)
+        ends = {node.lower() for pair in drifts for node in pair}
+        # every resistor node is either shared with another resistor of the string or ends at a drift element
+        nodes = [node.lower() for pair in resistors for node in pair]
+        for node in set(nodes):
+            if nodes.count(node) == 1:
+                assert node in ends or any(node == other for other in ends), f"{path.name}: string end {node} has no drift element"
+        assert drifts, path.name
+    assert found, "no res_xhigh_po in the cells"
+
+
+# stress gating
+
+NETLIST = """
+.subckt piekick vin g1 lx rail vss
+xm1 g1 g1 vss vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.5
+xm2 lx gate vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35
+.ends
+xchip vin g1 lx rail 0 piekick
+"""
+
+
+def write_raw(path, columns):
+    names = list(columns)
+    points = len(columns["time"])
+    head = ("Title: test\nDate: none\nPlotname: Transient Analysis\nFlags: real\n"
+            f"No. Variables: {len(names)}\nNo. Points: {points}\nVariables:\n"
+            + "".join(f"\t{n}\t{name}\tvoltage\n" for n, name in enumerate(names)) + "Binary:\n")
+    rows = np.column_stack([columns[name] for name in names])
+    path.write_bytes(head.encode() + b"".join(struct.pack(f"<{len(names)}d", *row) for row in rows))
+
+
+def chain_waves(working):
+    t = np.linspace(0, 400e-6, 40001)
+    gate = np.zeros_like(t)
+    if working:
+        for start in np.arange(10e-6, 100e-6, 10e-6):
+            gate[(t >= start) & (t < start + 3e-6)] = 1.2
+    rail = np.where(t > 100e-6, 0.75, 0.3) if working else np.full_like(t, 0.2)
+    stop = np.where(t > 110e-6, rail, 0.0) if working else np.zeros_like(t)
+    return {"time": t, "v(vin)": np.full_like(t, 0.2), "v(g1)": 0.5 * np.sin(2e6 * np.pi * t),
+            "v(lx)": 0.2 + gate, "v(rail)": rail, "v(xchip.gate)": gate, "v(xchip.stop)": stop,
+            "v(xchip.vpump)": np.full_like(t, 1.5), "i(vlx)": gate * 1e-3}
+
+
+def stress_folder(tmp_path, working):
+    (tmp_path / "cells.spice").write_text("")
+    (tmp_path / "run.sp").write_text(NETLIST)
+    for run in ("cold", "warm"):
+        write_raw(tmp_path / f"stress_{run}.raw", chain_waves(working))
+    return tmp_path
+
+
+def test_stress_gives_figures_of_a_working_chain(tmp_path, capsys):
+    post.stress(stress_folder(tmp_path, True))
+    printed = dict(re.findall(r"(?m)^(\w+) = (\S+)$", capsys.readouterr().out))
+    assert float(printed["v1v8_max_v"]) == pytest.approx(1.4)
+    assert float(printed["vnative_max_v"]) == pytest.approx(0.5, rel=0.01)
+
+
+def test_stress_withholds_figures_of_a_dead_chain(tmp_path, capsys):
+    with pytest.raises(MeasureError, match="did not do its job"):
+        post.stress(stress_folder(tmp_path, False))
+    assert "v1v8_max_v" not in capsys.readouterr().out
+
+
+def test_post_fails_without_a_run_folder(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert post.main(["monitor"]) == 1
+    assert post.main(["nobench"]) == 2
