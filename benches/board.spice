@@ -9,18 +9,18 @@ vmeter vin vesro 0
 
 * ESRO coils, L with R = 2 pi f L / Q
 l1a vesro d1a {l_esro1}
-r1a d1a d1 {2*pi*f_esro*l_esro1/q_coil}
+r1a d1a d1 {6.2831853*f_esro*l_esro1/q_coil}
 l1b vesro d2a {l_esro1}
-r1b d2a d2 {2*pi*f_esro*l_esro1/q_coil}
+r1b d2a d2 {6.2831853*f_esro*l_esro1/q_coil}
 l2a d1 g2a {l_esro2}
-r2a g2a g2 {2*pi*f_esro*l_esro2/q_coil}
+r2a g2a g2 {6.2831853*f_esro*l_esro2/q_coil}
 l2b d2 g1a {l_esro2}
-r2b g1a g1 {2*pi*f_esro*l_esro2/q_coil}
+r2b g1a g1 {6.2831853*f_esro*l_esro2/q_coil}
 
 * auxiliary coil
 vlx vin lxa 0
 laux lxa lxb {l_aux}
-raux lxb lx {2*pi*f_aux*l_aux/q_coil}
+raux lxb lx {6.2831853*f_aux*l_aux/q_coil}
 
 * hold capacitor, 0.1 ohm ESR, 1 Gohm leakage
 chold rail hold_esr 1n

@@ -34,7 +34,8 @@ def test_emit_refuses_nan(capsys):
 
 
 def test_every_xhigh_po_carries_the_drift():
-    """Each string of res_xhigh_po ends in a series element that scales with rtc."""
+    """Each string of res_xhigh_po, joined at nodes other than the supplies, has a series element that scales with rtc."""
+    supplies = {"vss", "vpump", "rail", "0"}
     found = 0
     for path in sorted((ROOT / "cells").glob("*.spice")):
         text = path.read_text()
@@ -45,12 +46,16 @@ def test_every_xhigh_po_carries_the_drift():
         assert re.search(r"(?im)^\.param\s+rtc\s*=\s*'1 - 2\.5e-3\*\(temper - 27\)'", text), path.name
         drifts = re.findall(r"(?im)^r\S*\s+(\S+)\s+(\S+)\s+r=\{[^}]*\(rtc - 1\)[^}]*\}", text)
         ends = {node.lower() for pair in drifts for node in pair}
-        # every resistor node is either shared with another resistor of the string or ends at a drift element
-        nodes = [node.lower() for pair in resistors for node in pair]
-        for node in set(nodes):
-            if nodes.count(node) == 1:
-                assert node in ends or any(node == other for other in ends), f"{path.name}: string end {node} has no drift element"
-        assert drifts, path.name
+        strings = []
+        for pair in resistors:
+            nodes = {node.lower() for node in pair} - supplies
+            joined = [string for string in strings if string & nodes]
+            for string in joined:
+                strings.remove(string)
+                nodes |= string
+            strings.append(nodes)
+        for string in strings:
+            assert string & ends, f"{path.name}: the string through {sorted(string)} has no drift element"
     assert found, "no res_xhigh_po in the cells"
 
 

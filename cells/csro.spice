@@ -1,0 +1,87 @@
+* current-starved ring oscillator with one-shot gate pulse
+.subckt csro vpump stop gate vss
+
+* resistor drift, which ngspice drops for res_xhigh_po
+.param rtc = '1 - 2.5e-3*(temper - 27)'
+
+* bias
+xrb vpump nb_drift vss sky130_fd_pr__res_xhigh_po w=0.35 l=3600 $ 26 Mohm, 20 nA at 1.0 V
+rbdrift nb_drift nb r={26.5e6*(rtc - 1) + 1}
+xmb nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror master, long for matching
+xmm pb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 into the pmos master
+xmpb pb pb vpump vpump sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt keeps headroom at 1.0 V
+
+* ring
+xp1s p1 pb vpump vpump sky130_fd_pr__pfet_01v8_lvt w=2 l=1.6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast edge, sets the low phase of r3
+xp1 r1 r3 p1 vpump sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 um gate loads the previous node
+xn1 r1 r3 n1 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 um gate loads the previous node
+xn1s n1 nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ slow edge, sets the high phase of r3
+xp2s p2 pb vpump vpump sky130_fd_pr__pfet_01v8_lvt w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ slow edge
+xp2 r2 r1 p2 vpump sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xp1
+xn2 r2 r1 n2 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xn1
+xn2s n2 nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1.6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast edge
+xp3s p3 pb vpump vpump sky130_fd_pr__pfet_01v8_lvt w=2 l=1.6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast edge
+xp3 r3 r2 p3 vpump sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xp1
+xn3 r3 r2 n3 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xn1
+xn3s n3 nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ slow edge, 120 kHz at 1.0 V
+
+* stop
+* Holding r3 low freezes the ring and ends a pulse in progress, so the gate
+* is low within one gate delay of stop rising.
+xns r3 stop vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ beats the 40 nA source from 0.55 V
+
+* start-up hold
+* Until the bias copy can hold ok above the logic threshold (vpump near 0.62 V), r3 is
+* held low. Otherwise the ring can stall with r3 high and the gate high at low vpump.
+xpok ok pb vpump vpump sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 copy of the bias
+xrok ok ok_drift vss sky130_fd_pr__res_xhigh_po w=0.35 l=7000 $ 52 Mohm against the copy
+rokdrift ok_drift vss r={51.6e6*(rtc - 1) + 1}
+xpoi okn ok vpump vpump sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt, so okn is high even at 0.3 V
+xnoi okn ok vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, ok moves slowly
+xnh r3 okn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt, still strong at 0.3 V
+xnh2 d1 okn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ beats xpd1 at any vpump
+
+* ring output
+xpa an r3 vpump vpump sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, limits crowbar on the slow edge
+xna an r3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, limits crowbar on the slow edge
+xpb a an vpump vpump sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum logic
+xnb a an vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum logic
+
+* one-shot
+* The timing node charges from a copy of the bias current up to one nmos gate-source
+* voltage, so the width falls as vpump rises (4.5 us at 1.0 V, 2.2 us at 1.5 V).
+xpo1 xs pb vpump vpump sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 copy of the bias
+xpo2 x an xs vpump sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ switch
+xno x an vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ reset while r3 is low
+xcx x vss sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ 160 fF sets the width, bottom plate on vss shorts its 15% estimate
+xpd dn pb vpump vpump sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ detector load, 1:1
+xnd dn x vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as xmb, trips at its gate-source voltage
+
+* pulse
+xpg1 gn a vpump vpump sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum logic
+xpg2 gn dn vpump vpump sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum logic
+xng1 gn a ng vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum logic
+xng2 ng dn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum logic
+
+* gate driver
+xpd1 d1 gn vpump vpump sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ taper of 4
+xnd1 d1 gn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ taper of 4
+xpd2 d2 d1 vpump vpump sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ taper of 4
+xnd2 d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ taper of 4
+xpd3 gate d2 vpump vpump sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ 0.6 pF switch gate in about 10 ns
+xnd3 gate d2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ holds the gate against the lx edge
+
+* wire estimates
+cw1 nb vss 5f
+cw2 pb vss 5f
+cw3 r1 vss 2f
+cw4 r2 vss 2f
+cw5 r3 vss 3f
+cw6 x vss 2f
+cw7 dn vss 1f
+cw8 gn vss 1f
+cw9 d2 vss 3f
+cw10 gate vss 20f
+cw11 ok vss 2f
+cw12 okn vss 1f
+.ends csro
