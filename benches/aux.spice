@@ -18,7 +18,7 @@ vhold rail 0 0.76
 
 .control
 save v(xchip.gate) v(xchip.vpump) i(vchip) i(laux)
-tran 20n 1.9m 0 20n
+tran 20n 1.2m 0 20n
 let i_rail = -i(vchip)
 let i_aux = i(laux)
 set wr_singlescale

@@ -1,6 +1,7 @@
 * Piekick board: generator, coils and hold capacitor
 .param l_esro1=470u l_esro2=2.2m l_aux=330u q_coil=20
-.param f_esro=500k f_aux=100k
+* operating frequencies measured at tt, 100 mV (esro and aux benches)
+.param f_esro=420k f_aux=140k
 
 * generator, 5 ohm
 vgen gen 0 dc {vdd} pwl(0 0 1u {vdd})

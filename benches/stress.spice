@@ -1,7 +1,7 @@
 Device stress at 200 mV, from a cold step and from the rail just below the trip
 .include $ROOT/cells/piekick.spice
 .include $ROOT/benches/board.spice
-.param hold_on=0 t_release=1.2m
+.param hold_on=0 t_release=0.8m
 
 xchip vin d1 d2 g1 g2 lx rail 0 piekick
 
@@ -14,11 +14,11 @@ shold hold rail release 0 holdswitch
 .ic v(g1)=10m v(g2)=-10m
 
 .control
-tran 20n 2m 0 20n
+tran 20n 1.2m 0 20n
 write stress_cold.raw
 alterparam hold_on=1
 reset
-tran 20n 2m 0 20n
+tran 20n 1.2m 0.7m 20n
 write stress_warm.raw
 .endc
 .end

@@ -1,7 +1,15 @@
 * esro
 .subckt esro d1 d2 g1 g2 vss
-xm1 d1 g1 vss vss sky130_fd_pr__nfet_03v3_nvt w=16 l=0.6 nf=2 ad=2.32 as=4.64 pd=8.58 ps=17.16 $ gmd near 0.5 mS at 100 mV, DC draw under 0.3 mA at fast_hot
-xm2 d2 g2 vss vss sky130_fd_pr__nfet_03v3_nvt w=16 l=0.6 nf=2 ad=2.32 as=4.64 pd=8.58 ps=17.16 $ L 0.6 um keeps gms/gmd at 1.5 at 60 mV, fast_hot
+
+* native pair
+xm1 d1 g1 vss vss sky130_fd_pr__nfet_03v3_nvt w=32 l=0.6 nf=4 ad=4.64 as=6.96 pd=17.16 ps=25.74 $ 4 x 8 um, more drive lifts the loaded swing, 92 uA from 100 mV
+xm2 d2 g2 vss vss sky130_fd_pr__nfet_03v3_nvt w=32 l=0.6 nf=4 ad=4.64 as=6.96 pd=17.16 ps=25.74 $ L 0.6 um keeps gms/gmd at 1.5 at 60 mV, fast_hot
+
+* tank capacitors
+* The pump's own load on the phases is small, so C2 is set here. 30 pF lowers the tank
+* impedance against the pump's loss and raises the loaded swing and vpump.
+xcg1 g1 vss sky130_fd_pr__cap_mim_m3_1 w=122 l=122 $ 30 pF, ESRO near 420 kHz
+xcg2 g2 vss sky130_fd_pr__cap_mim_m3_1 w=122 l=122
 
 * pad and wire estimates
 cwd1 d1 vss 1p

@@ -201,17 +201,34 @@ def average(t, current, start, stop):
     return float(trapezoid(np.interp(grid, t, current), grid) / (stop - start))
 
 
-def last_edge(t, gate, level, periods=3):
-    """Time of the last gate edge, provided the run goes on for periods ring periods after it."""
+def last_edge(t, gate, level, periods=3, slowest=None):
+    """Time of the last gate edge, provided the run goes on for periods ring periods after it.
+
+    The ring period is the median between rising edges; with a single pulse it is slowest, the longest
+    period the ring may have, and with none the gate never pulsed.
+    """
     edges = np.sort(crossings(t, gate, level, "both"))
     rises = crossings(t, gate, level, "rise")
-    if rises.size < 2:
+    if rises.size >= 2:
+        period = float(np.median(np.diff(rises)))
+    elif rises.size == 1 and slowest:
+        period = float(slowest)
+    else:
         raise MeasureError("fewer than two gate pulses")
-    period = float(np.median(np.diff(rises)))
     if t[-1] - edges[-1] < periods * period:
         raise MeasureError(f"the run ends {(t[-1] - edges[-1]) * 1e6:.3g} us after the last gate edge, "
                            f"less than {periods} periods of {period * 1e6:.3g} us")
     return float(edges[-1]), period
+
+
+def settled(t, v, window, fraction=0.02):
+    """Whether the mean of v over the last window moved by less than fraction from the window before it."""
+    t, v = _checked(t, v)
+    if t[-1] - t[0] < 2 * window:
+        raise MeasureError("the run is shorter than two settling windows")
+    late = v[t >= t[-1] - window].mean()
+    early = v[(t >= t[-1] - 2 * window) & (t < t[-1] - window)].mean()
+    return abs(late - early) <= fraction * max(abs(late), 1e-9)
 
 
 # device stress

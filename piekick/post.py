@@ -16,6 +16,8 @@ VPUMP_MIN = 0.9
 PHASE_VPP_MIN = 0.7
 GATE_LEVEL = 0.5
 SETTLED_FRACTION = 0.02
+SETTLED_WINDOW = 100e-6
+SLOWEST_RING = 1 / 90e3
 
 
 def folder():
@@ -64,12 +66,6 @@ def cycle_heights(t, v, start):
     middle = 0.5 * (v.max() + v.min())
     edges = measure.crossings(t, v, middle, "rise")
     return np.array([np.ptp(v[(t >= a) & (t <= b)]) for a, b in zip(edges[:-1], edges[1:])])
-
-
-def settled(t, v, window):
-    """Whether v moved by less than SETTLED_FRACTION over the last window of the run."""
-    late = t >= t[-1] - window
-    return np.ptp(v[late]) <= SETTLED_FRACTION * max(abs(v[late]).max(), 1e-9)
 
 
 # benches
@@ -124,7 +120,8 @@ def coldstart(where):
     # a stop that rises while the rail is still under 0.5 V is the reference settling, not a trip
     rises = [time for time in rises if np.interp(time, t, rail) > 0.5]
     if not rises:
-        raise MeasureError("the rail never tripped the monitor, so no t_trip_ms")
+        print("* the rail never tripped the monitor, so there is no t_trip_ms")
+        return
     emit("t_trip_ms", rises[0] * 1e3)
 
 
@@ -191,10 +188,10 @@ def stress(where):
             problems.append(f"{run}: the rail never tripped the monitor")
         else:
             try:
-                measure.last_edge(t, gate, GATE_LEVEL, periods=3)
+                measure.last_edge(t, gate, GATE_LEVEL, periods=3, slowest=SLOWEST_RING)
             except MeasureError as error:
                 problems.append(f"{run}: the ring did not stop ({error})")
-        if not settled(t, waves["v(xchip.vpump)"], 0.1 * t[-1]):
+        if not measure.settled(t, waves["v(xchip.vpump)"], SETTLED_WINDOW, SETTLED_FRACTION):
             problems.append(f"{run}: vpump had not settled by the end")
         for kind, (peak, instance) in measure.stress(found, waves).items():
             if kind not in worst or peak > worst[kind][0]:

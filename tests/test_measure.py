@@ -270,3 +270,22 @@ def test_read_raw_refuses_a_cut_file(tmp_path):
     raw_file(path, [(0, 0.5, 1e-3), (1e-6, 0.7, 2e-3)], cut=8)
     with pytest.raises(MeasureError):
         measure.read_raw(path)
+
+
+def test_last_edge_of_a_single_pulse_uses_the_slowest_period():
+    t, gate, _ = gate_and_current([1, 0, 0, 0, 0])
+    with pytest.raises(MeasureError):
+        measure.last_edge(t, gate, 0.5)
+    edge, period = measure.last_edge(t, gate, 0.5, slowest=11e-6)
+    assert edge == pytest.approx(5e-6, abs=0.05e-6)
+    assert period == pytest.approx(11e-6)
+
+
+def test_settled_tells_a_drift_from_a_ripple():
+    t = np.linspace(0, 1e-3, 10001)
+    ripple = 1.5 + 0.05 * np.sin(2 * np.pi * 20e3 * t)
+    drift = 1.0 + 0.5 * t / 1e-3
+    assert measure.settled(t, ripple, 100e-6)
+    assert not measure.settled(t, drift, 100e-6)
+    with pytest.raises(MeasureError):
+        measure.settled(t, ripple, 0.6e-3)
