@@ -12,7 +12,9 @@ xaux lx gate rail vss aux
 
 xchip vin d1 d2 g1 g2 lx rail_chip 0 running
 vchip rail rail_chip 0
-vhold rail 0 0.76
+* The hold ramps up from 0 V, so the operating point starts with every node at 0. Held at its
+* level from t = 0, res_xhigh_po let the solver settle in a false state of hundreds of volts.
+vhold rail 0 pwl(0 0 50u 0.76)
 
 .ic v(g1)=10m v(g2)=-10m
 

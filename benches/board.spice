@@ -4,7 +4,7 @@
 .param f_esro=420k f_aux=140k
 
 * generator, 5 ohm
-vgen gen 0 dc {vdd} pwl(0 0 1u {vdd})
+vgen gen 0 pwl(0 0 1u {vdd})
 rgen gen vin 5
 vmeter vin vesro 0
 

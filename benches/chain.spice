@@ -6,7 +6,9 @@ Whole chain at 100 mV, rail held at 400 mV until the pump settles, then released
 xchip vin d1 d2 g1 g2 lx rail 0 piekick
 
 * rail hold, released once the pump has settled
-vhold hold 0 0.4
+* The hold ramps up from 0 V, so the operating point starts with every node at 0. Held at its
+* level from t = 0, res_xhigh_po let the solver settle in a false state of hundreds of volts.
+vhold hold 0 pwl(0 0 20u 0.4)
 vrelease release 0 pwl(0 1 {t_release} 1 {t_release+1u} 0)
 shold hold rail release 0 holdswitch
 .model holdswitch sw(vt=0.5 vh=0.1 ron=10 roff=1e12)

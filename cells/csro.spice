@@ -2,11 +2,12 @@
 .subckt csro vpump stop gate vss
 
 * resistor drift, which ngspice drops for res_xhigh_po
-.param rtc = '1 - 2.5e-3*(temper - 27)'
+* A source across each resistor, driven by its own current, scales it by 1 - 2.5e-3 (T - 27).
 
 * bias
 xrb vpump nb_drift vss sky130_fd_pr__res_xhigh_po w=0.35 l=3600 $ 26 Mohm, 20 nA at 1.0 V
-rbdrift nb_drift nb r={26.5e6*(rtc - 1) + 1}
+vdrift1 nb_drift nb 0
+bdrift1 vpump nb i=i(vdrift1)*(1/(1 - 2.5e-3*(temper - 27)) - 1)
 xmb nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror master, long for matching
 xmm pb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 into the pmos master
 xmpb pb pb vpump vpump sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt keeps headroom at 1.0 V
@@ -35,7 +36,8 @@ xns r3 stop vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps
 * held low. Otherwise the ring can stall with r3 high and the gate high at low vpump.
 xpok ok pb vpump vpump sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 copy of the bias
 xrok ok ok_drift vss sky130_fd_pr__res_xhigh_po w=0.35 l=7000 $ 52 Mohm against the copy
-rokdrift ok_drift vss r={51.6e6*(rtc - 1) + 1}
+vdrift2 ok_drift vss 0
+bdrift2 ok vss i=i(vdrift2)*(1/(1 - 2.5e-3*(temper - 27)) - 1)
 xpoi okn ok vpump vpump sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt, so okn is high even at 0.3 V
 xnoi okn ok vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, ok moves slowly
 xnh r3 okn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt, still strong at 0.3 V

@@ -73,9 +73,10 @@ ckdnw2 clamp2 vss 20f
 xk3 clamp2 clamp2 sense sense sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 ckdnw3 sense vss 20f
 * resistor drift, which ngspice drops for res_xhigh_po
-.param rtc = '1 - 2.5e-3*(temper - 27)'
+* A source across the resistor, driven by its own current, scales it by 1 - 2.5e-3 (T - 27).
 xkr vss sense_drift vss sky130_fd_pr__res_xhigh_po w=0.35 l=1500 $ 11 Mohm, shunt gate at 0.4 V from 36 nA
-rkdrift sense_drift sense r={11.05e6*(rtc - 1) + 1}
+vdrift1 sense_drift sense 0
+bdrift1 vss sense i=i(vdrift1)*(1/(1 - 2.5e-3*(temper - 27)) - 1)
 xks vpump sense vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 10 uA at 1.9 V at slow_cold, 26 nA at 1.0 V at fast_hot
 
 * wire estimates

@@ -17,8 +17,9 @@ xdiode vref vref vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58
 
 * resistor drift
 * ngspice drops the temperature coefficient of res_xhigh_po (about -2.5e-3/K), and temper cannot be passed
-* into the kit subcircuit. Each string gets a series element that puts the drift back (1 ohm keeps it nonzero at 27 C).
-.param rtc = '1 - 2.5e-3*(temper - 27)' runit = 1.105e6
+* into the kit subcircuit. A source across each string, driven by the string's own current, scales its
+* conductance by 1/(1 - 2.5e-3 (T - 27)). A series resistor of the same drift went negative above 27 C and
+* made the node between it and the string unstable.
 
 * divider with hysteresis tap
 xdivider1 rail div1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=150 $ unit of about 1.1 Mohm, 17 units draw 40 nA at 760 mV
@@ -41,9 +42,12 @@ xdivider17 div16 div17 vss sky130_fd_pr__res_xhigh_po w=0.35 l=150
 xdivider18 div17 div18 vss sky130_fd_pr__res_xhigh_po w=0.35 l=150
 xdivider19 div18 div19 vss sky130_fd_pr__res_xhigh_po w=0.35 l=150
 xdivider20 div19 bottom_drift vss sky130_fd_pr__res_xhigh_po w=0.35 l=150
-rdrift1 hyst_drift hyst r={3*runit*(rtc - 1) + 1}
-rdrift2 tap_drift tap r={5*runit*(rtc - 1) + 1}
-rdrift3 bottom_drift vss r={12*runit*(rtc - 1) + 1}
+vdrift1 hyst_drift hyst 0
+bdrift1 rail hyst i=i(vdrift1)*(1/(1 - 2.5e-3*(temper - 27)) - 1)
+vdrift2 tap_drift tap 0
+bdrift2 hyst tap i=i(vdrift2)*(1/(1 - 2.5e-3*(temper - 27)) - 1)
+vdrift3 bottom_drift vss 0
+bdrift3 tap vss i=i(vdrift3)*(1/(1 - 2.5e-3*(temper - 27)) - 1)
 xshort rail back hyst rail sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L = 1 keeps ff 70 C leakage below 2% of the shorted units
 
 * comparator
@@ -53,7 +57,8 @@ xtail3 tail2 tail3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=150
 xtail4 tail3 tail4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=150
 xtail5 tail4 tail5 vss sky130_fd_pr__res_xhigh_po w=0.35 l=150
 xtail6 tail5 tail_drift vss sky130_fd_pr__res_xhigh_po w=0.35 l=150
-rdrift4 tail_drift vss r={6*runit*(rtc - 1) + 1}
+vdrift4 tail_drift vss 0
+bdrift4 tail vss i=i(vdrift4)*(1/(1 - 2.5e-3*(temper - 27)) - 1)
 xinput1 mirror tap tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16 um2 pair for offset, lvt leaves tail headroom
 xinput2 out vref tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xload1 mirror mirror rail rail sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long mirror for offset and gain

@@ -39,3 +39,64 @@ Output at a low rail
    With the rail near 0.18 V, stop sat at 45% of the rail because nothing was biased and both inverters sat
    mid-rail. Both inverters are now skewed toward stop low (weak then strong pull-down), which leaves stop at
    8 mV at typical.
+
+Front end
+---------
+
+Well diodes in the pump
+   With the kit's pw2dn and ps2dn diodes on every pump diode cell, the ESRO loaded by the pump never settled
+   into its anti-phase mode. The gates swung 3 to 4 V peak to peak nearly in phase, the drains rang at 6 to
+   7 MHz with peaks of 4 to 6.6 V, and runs stopped with "timestep too small" or hung. Taking the well diodes
+   out (development runs at tt, 100 mV, 200 us) gave a clean anti-phase oscillation of 0.47 V peak to peak.
+   The pw2dn model steps from nothing to 0.37 mA between 0.6 and 0.7 V, which is not a junction of that
+   size. The well junctions of the pump diodes, the clamp and the rail diode are now kept as estimated
+   capacitance. In forward bias the MOS diode conducts before the p-well junction, and the deep n-well to
+   substrate junction is always reversed.
+
+Solver hang
+   With res_xhigh_po in the clamp, the gear transient stopped advancing and repeated "Reference value"
+   without end. With the well diodes gone the same decks ran through with gear, so the project keeps gear.
+
+Loaded phase swing
+   The plan budgets 0.7 V peak to peak on the phases at 100 mV with the pump and starter as load. Three
+   attempts, each a 1 ms development run at tt with a 4 Mohm load on vpump:
+
+   1. Natives from 16 to 32 um: 0.506 to 0.539 V, vpump 0.80 to 1.01 V.
+   2. Stage capacitors from 16 to 12 pF: 0.506 to 0.509 V, no gain.
+   3. 30 pF of MIM on each gate with the 32 um natives: 0.566 V, vpump 1.20 V, ESRO at 415 kHz.
+
+   The third is built. In the chain at tt the swing is 0.577 V, so the chain bench, which gives no figure
+   below the budget, leaves rail_trip_time and rail_lift unmet although vpump (1.34 V) meets its own
+   budget. The swing stays an open budget in signoff/pending.
+
+Cold-start seed
+   The first coldstart deck ran .noise with the generator as input, which has no AC value, so ngspice made no
+   noise plot and the run failed. The seed current source itself is now the noise input, and the deck sets
+   the seed's RMS to the input-referred noise current at g1 (3.3 nA at tt) before the transient.
+
+Starter
+-------
+
+Gate high at low vpump
+   While vpump rose from 0.35 to 0.85 V the gate sat high for 64 us. Below about 0.6 V the svt PMOS logic lost
+   to the NMOS in subthreshold, so the NAND read low. A start-up hold (a bias copy against 52 Mohm, an
+   inverter with an lvt pull-up, and lvt pull-downs on the ring and the driver) keeps the ring and the gate
+   low until vpump reaches about 0.7 V.
+
+One-shot spread
+   At 1.0 V the on-time runs from 8.0 us at slow_cold to 2.3 us at fast_hot on the starter's development
+   bench, because the bias Vgs, the resistor corner and drift, the MIM corner and the detector threshold all
+   move the same way. The ring falls to 82 kHz at slow_cold, the packet reaches 0.48 nC at slow_cold and
+   200 mV, and the peak current drops to 0.61 mA at fast_hot. No resizing closed both ends. A timing
+   reference with the opposite temperature coefficient is needed, and the corner rows that follow from it
+   stay open.
+
+Wide first packets
+   The first pulses after the hold releases are 8 to 10 us wide, because the one-shot's delay is starved from
+   a vpump of only 0.75 V. In the coldstart run at tt the first packet lifts the rail by 0.46 V, and in the
+   stress run at 200 mV by 1.09 V, above the 0.45 nC budget of the plan. The rail (1.09 V) and lx (1.54 V)
+   still stay under their limits at tt.
+
+Ring node undershoot
+   In the stress run at tt the ring node r1 swings to -0.28 V when stop pulls r3 low with vpump at 1.57 V,
+   which puts 1.94 V across the first ring PMOS, close to the 1.95 V limit.

@@ -138,11 +138,19 @@ def swing(t, v, cycles=20, envelope=0.05):
 
 # rail monitor
 
+STOP_FLOOR = 0.15
+
+
+def stop_level(rail):
+    """Level at which stop counts as asserted: half the rail, and never under an NMOS gate's dead zone."""
+    return np.maximum(0.5 * rail, STOP_FLOOR)
+
+
 def trip_points(t, rail, stop):
-    """Rail voltages at which stop rises (first) and then falls (first after that); stop judged at half the rail."""
+    """Rail voltages at which stop rises (first) and then falls (first after that)."""
     t, rail = _checked(t, rail)
     t, stop = _checked(t, stop)
-    relative = stop - 0.5 * rail
+    relative = stop - stop_level(rail)
     rises = crossings(t, relative, 0.0, "rise")
     if rises.size == 0:
         raise MeasureError("stop never rose")

@@ -116,7 +116,7 @@ def coldstart(where):
     t, rail, stop = waves["time"], waves["v(rail)"], waves["v(xchip.stop)"]
     emit("v_rail_peak_mv", 1e3 * float(rail.max()))
     emit("vpump_end_v", float(waves["v(xchip.vpump)"][-1]))
-    rises = measure.crossings(t, stop - 0.5 * rail, 0.0, "rise")
+    rises = measure.crossings(t, stop - measure.stop_level(rail), 0.0, "rise")
     # a stop that rises while the rail is still under 0.5 V is the reference settling, not a trip
     rises = [time for time in rises if np.interp(time, t, rail) > 0.5]
     if not rises:
@@ -180,7 +180,7 @@ def stress(where):
         t = waves["time"]
         gate, stop, rail = waves["v(xchip.gate)"], waves["v(xchip.stop)"], waves["v(rail)"]
         pulses = measure.pulses(t, gate, GATE_LEVEL)
-        trips = measure.crossings(t, stop - 0.5 * rail, 0.0, "rise")
+        trips = measure.crossings(t, stop - measure.stop_level(rail), 0.0, "rise")
         trips = trips[np.interp(trips, t, rail) > 0.5] if trips.size else trips
         if not pulses:
             problems.append(f"{run}: the gate never pulsed")

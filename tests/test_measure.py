@@ -289,3 +289,11 @@ def test_settled_tells_a_drift_from_a_ripple():
     assert not measure.settled(t, drift, 100e-6)
     with pytest.raises(MeasureError):
         measure.settled(t, ripple, 0.6e-3)
+
+
+def test_trip_points_ignore_a_stop_that_follows_a_rail_near_zero():
+    t, rail, stop = monitor_ramp(rise=0.68, fall=0.58)
+    early = stop.copy()
+    early[rail < 0.1] = rail[rail < 0.1]
+    points = measure.trip_points(t, rail, early)
+    assert points["rise"] == pytest.approx(0.68, abs=2e-3)

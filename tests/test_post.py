@@ -33,8 +33,11 @@ def test_emit_refuses_nan(capsys):
         post.emit("x", float("nan"))
 
 
+DRIFT = r"i=i\((v\w+)\)\*\(1/\(1 - 2\.5e-3\*\(temper - 27\)\) - 1\)"
+
+
 def test_every_xhigh_po_carries_the_drift():
-    """Each string of res_xhigh_po, joined at nodes other than the supplies, has a series element that scales with rtc."""
+    """Each string of res_xhigh_po, joined at nodes other than the supplies, feeds a drift source."""
     supplies = {"vss", "vpump", "rail", "0"}
     found = 0
     for path in sorted((ROOT / "cells").glob("*.spice")):
@@ -43,19 +46,18 @@ def test_every_xhigh_po_carries_the_drift():
         if not resistors:
             continue
         found += len(resistors)
-        assert re.search(r"(?im)^\.param\s+rtc\s*=\s*'1 - 2\.5e-3\*\(temper - 27\)'", text), path.name
-        drifts = re.findall(r"(?im)^r\S*\s+(\S+)\s+(\S+)\s+r=\{[^}]*\(rtc - 1\)[^}]*\}", text)
-        ends = {node.lower() for pair in drifts for node in pair}
+        controls = {name.lower() for name in re.findall(rf"(?im)^b\S*\s+\S+\s+\S+\s+{DRIFT}", text)}
+        ammeters = {name.lower(): {a.lower(), b.lower()} for name, a, b in re.findall(r"(?im)^(v\S*)\s+(\S+)\s+(\S+)\s+0\s*$", text)}
+        ends = set().union(*(ammeters[name] for name in controls if name in ammeters))
         strings = []
         for pair in resistors:
             nodes = {node.lower() for node in pair} - supplies
-            joined = [string for string in strings if string & nodes]
-            for string in joined:
+            for string in [string for string in strings if string & nodes]:
                 strings.remove(string)
                 nodes |= string
             strings.append(nodes)
         for string in strings:
-            assert string & ends, f"{path.name}: the string through {sorted(string)} has no drift element"
+            assert string & ends, f"{path.name}: the string through {sorted(string)} has no drift source"
     assert found, "no res_xhigh_po in the cells"
 
 
