@@ -101,14 +101,16 @@ def chain(where):
     heights = cycle_heights(t, waves["v(g1)"], release)
     emit("vpump_min_v", low_pump)
     emit("phi_vpp_min_v", float(heights.min()) if heights.size else 0.0)
+    gate = waves["v(xchip.gate)"]
+    edge, period = measure.last_edge(t, gate, GATE_LEVEL * gate.max(), periods=3, slowest=SLOWEST_RING)
+    rail_peak = 1e3 * float(waves["v(rail)"][after].max())
     if low_pump < VPUMP_MIN or not heights.size or heights.min() < PHASE_VPP_MIN:
+        print(f"* refused figures: t_stop {(edge - release) * 1e6:.4g} us, rail peak {rail_peak:.4g} mV")
         raise MeasureError(f"vpump fell to {low_pump:.3g} V or the phase swing to {heights.min() if heights.size else 0:.3g} V "
                            f"after the release, below {VPUMP_MIN} V and {PHASE_VPP_MIN} V, so no chain figure")
-    gate = waves["v(xchip.gate)"]
-    edge, period = measure.last_edge(t, gate, GATE_LEVEL * gate.max(), periods=3)
     emit("ring_period_us", period * 1e6)
     emit("t_stop_us", (edge - release) * 1e6)
-    emit("v_rail_peak_mv", 1e3 * float(waves["v(rail)"][after].max()))
+    emit("v_rail_peak_mv", rail_peak)
 
 
 def coldstart(where):

@@ -120,3 +120,32 @@ def test_post_fails_without_a_run_folder(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert post.main(["monitor"]) == 1
     assert post.main(["nobench"]) == 2
+
+
+def chain_folder(tmp_path, swing, vpump):
+    t = np.linspace(0, 400e-6, 80001)
+    gate = np.zeros_like(t)
+    for start in (210e-6, 220e-6):
+        gate[(t >= start) & (t < start + 4e-6)] = 1.2
+    columns = {"time": t, "v(g1)": 0.1 + swing / 2 * np.sin(2 * np.pi * 450e3 * t),
+               "v(rail)": np.interp(t, [0, 200e-6, 215e-6, 225e-6, 400e-6], [0.4, 0.4, 0.55, 0.72, 0.70]),
+               "v(release)": np.where(t < 200e-6, 1.0, 0.0), "v(xchip.vpump)": np.full_like(t, vpump),
+               "v(xchip.gate)": gate, "v(xchip.stop)": np.where(t > 226e-6, 0.7, 0.0)}
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    (tmp_path / "chain.txt").write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.9g}" for value in row) for row in rows))
+    return tmp_path
+
+
+def test_chain_figures_of_a_working_chain(tmp_path, capsys):
+    post.chain(chain_folder(tmp_path, 0.8, 1.2))
+    printed = dict(re.findall(r"(?m)^(\w+) = (\S+)$", capsys.readouterr().out))
+    assert float(printed["t_stop_us"]) == pytest.approx(24.0, abs=0.1)
+    assert float(printed["v_rail_peak_mv"]) == pytest.approx(720, abs=1)
+
+
+@pytest.mark.parametrize("swing, vpump", [(0.5, 1.2), (0.8, 0.85)])
+def test_chain_refuses_a_chain_below_its_budgets(tmp_path, capsys, swing, vpump):
+    with pytest.raises(MeasureError, match="no chain figure"):
+        post.chain(chain_folder(tmp_path, swing, vpump))
+    assert "v_rail_peak_mv =" not in capsys.readouterr().out
