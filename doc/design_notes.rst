@@ -10,10 +10,13 @@ Resistor drift
 The kit's res_xhigh_po has its body as a behavioural resistor, so ngspice ignores the model's temperature
 coefficient, and 0, 27 and 70 C give the same 258 kohm for a 0.35 x 35 um resistor. Scaling the length by an
 expression in ``temper`` stops the deck with "Undefined parameter [temper]", because the kit subcircuit's
-parameters are evaluated before the temperature is known. Every string of res_xhigh_po now ends in a plain
-series element of value ``R (rtc - 1) + 1 ohm``, with ``rtc = 1 - 2.5e-3 (T - 27)``. It gives 275, 258 and 230
-kohm at 0, 27 and 70 C for the resistor above. The 1 ohm keeps the element from being exactly zero at 27 C,
-where a zero resistor stopped the operating point.
+parameters are evaluated before the temperature is known. The first fix ended every string in a plain series
+element of ``R (rtc - 1) + 1 ohm``, with ``rtc = 1 - 2.5e-3 (T - 27)``. Above 27 C that element is negative,
+and at fast_hot the node between it and the kit resistor (which carries the resistor's parasitic capacitance)
+saw a net negative conductance. The clamp's sense node ran away and vpump rose to 10 V within 100 us. Every
+string now has a zero-volt source in series and a behavioural current source across it that adds
+``I (1/rtc - 1)``, so the string conducts ``1/rtc`` times its kit current. This gives 275, 258 and 230 kohm at 0,
+27 and 70 C for the resistor above, and no node sees a negative conductance.
 
 Sizing tables
 -------------
@@ -24,6 +27,11 @@ edge. The pull-down is now starved by a mirror of the current, as in the ring.
 
 Rail monitor
 ------------
+
+Trip measure near 0 V
+   The first full run gave a rising trip of 0.4 mV at fast_hot, 70 C. The measure took stop as asserted when
+   it passed half the rail, which any few millivolts do while the rail is still near 0 V. Stop now counts as
+   asserted above half the rail and never below 0.15 V, well under the threshold of the NMOS it drives.
 
 Hysteresis switch leakage
    The trip sat 26 mV low at ff, 70 C. The lvt PMOS that shorts the hysteresis units (1/0.5 um) leaked about
@@ -53,9 +61,13 @@ Well diodes in the pump
    capacitance. In forward bias the MOS diode conducts before the p-well junction, and the deep n-well to
    substrate junction is always reversed.
 
-Solver hang
+Solver hang and false steps
    With res_xhigh_po in the clamp, the gear transient stopped advancing and repeated "Reference value"
-   without end. With the well diodes gone the same decks ran through with gear, so the project keeps gear.
+   without end. With the well diodes gone the decks ran through with gear, but the stress run at tt and
+   200 mV then jumped within one step, during a gate pulse at 348 us, to a state with the monitor's divider
+   nodes at about 1e3 V and later 1e7 V. The kit's res_xhigh_po has a voltage coefficient that turns its body
+   negative above about 1 kV, so a Newton step that overshoots can settle there. The same deck with the
+   trapezoidal method ran the window without it, so the project simulates with method=trap.
 
 Loaded phase swing
    The plan budgets 0.7 V peak to peak on the phases at 100 mV with the pump and starter as load. Three
@@ -98,5 +110,32 @@ Wide first packets
    still stay under their limits at tt.
 
 Ring node undershoot
-   In the stress run at tt the ring node r1 swings to -0.28 V when stop pulls r3 low with vpump at 1.57 V,
-   which puts 1.94 V across the first ring PMOS, close to the 1.95 V limit.
+   In the stress run the ring node r1 swings to -0.28 V (tt) and -0.32 V (slow_cold) when stop pulls r3 low,
+   which puts 1.94 V (tt, vpump 1.57 V) and 2.13 V (slow_cold, vpump 1.82 V) across the first ring PMOS. A
+   weaker stop pull-down (0.42/2 um in place of 1/0.5 um) only moved the undershoot to -0.25 V in a
+   development run at slow_cold. The stage-1 gate capacitances cannot explain a kick of that size, so the
+   cause is still open, and stress_1v8 stays unmet at slow_cold.
+
+First packets at slow_cold
+   At slow_cold and 200 mV the first packet after the start-up hold peaks at 3.3 mA, lifts the rail from 0 to
+   1.51 V and takes lx to 2.0 V, over the 1.95 V limit.
+
+Benches
+-------
+
+Held rails
+   In the first stress run at fast_hot the rail was held at its level from t = 0. The operating point found a
+   false state in which the monitor's divider nodes sat near 1e8 V and the rail drew 1.4 mA from the hold, and
+   the run fell apart at the release. Every hold source now ramps up from 0 V, so the operating point is the
+   trivial one with every node at 0.
+
+Warm stress hold
+   The warm stress run first held the rail at 660 mV, above the rising trip at slow_cold (about 650 mV), so the
+   ring never ran and the run had nothing to show. It now holds the rail at 600 mV, the lowest trip the
+   specification allows.
+
+Planted g1 fault
+   With the pump's phi input tied to vss, the chain at slow_cold still holds vpump at 1.21 V (1.43 V without
+   the fault) and a phase swing of 0.59 V. The pump runs well enough from one phase, so this fault is not
+   caught by its own effect, and the chain bench refuses its figures only for the phase swing, as it does on
+   the design without the fault. The test stays in as a listed miss.

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes the results table of README.md from the last `signoff run signoff/piekick.toml`."""
+"""Writes the results table of README.md and doc/datasheet.md from the last `signoff run signoff/piekick.toml`."""
 
 import argparse
 import csv
@@ -91,13 +91,13 @@ def main():
     parser.add_argument("--run", default="build/signoff/piekick")
     arguments = parser.parse_args()
     text = table(ROOT / arguments.run)
-    readme = ROOT / "README.md"
-    content = readme.read_text()
-    if START not in content or END not in content:
-        print("README.md has no results markers", file=sys.stderr)
-        return 1
-    content = re.sub(re.escape(START) + ".*?" + re.escape(END), lambda _: f"{START}\n{text}\n{END}", content, flags=re.S)
-    readme.write_text(content)
+    for path in (ROOT / "README.md", ROOT / "doc/datasheet.md"):
+        content = path.read_text()
+        if START not in content or END not in content:
+            print(f"{path.name} has no results markers", file=sys.stderr)
+            return 1
+        content = re.sub(re.escape(START) + ".*?" + re.escape(END), lambda _: f"{START}\n{text}\n{END}", content, flags=re.S)
+        path.write_text(content)
     print(text)
     return 0
 
