@@ -1,7 +1,7 @@
 Device stress at 200 mV, from a cold step and from the rail just below the trip
 .include $ROOT/cells/piekick.spice
 .include $ROOT/benches/board.spice
-.param hold_on=0 t_release=0.8m
+.param hold_on=0 t_release=0.4m
 
 xchip vin d1 d2 g1 g2 lx rail 0 piekick
 
@@ -16,11 +16,12 @@ shold hold rail release 0 holdswitch
 .ic v(g1)=10m v(g2)=-10m
 
 .control
-tran 20n 1.2m 0 20n
+* A 10 ns step: with 20 ns, gear once stepped into a false state of the monitor's resistor divider.
+tran 10n 0.6m 0 10n
 write stress_cold.raw
 alterparam hold_on=1
 reset
-tran 20n 1.2m 0.7m 20n
+tran 10n 0.7m 0.3m 10n
 write stress_warm.raw
 .endc
 .end

@@ -66,8 +66,11 @@ Solver hang and false steps
    without end. With the well diodes gone the decks ran through with gear, but the stress run at tt and
    200 mV then jumped within one step, during a gate pulse at 348 us, to a state with the monitor's divider
    nodes at about 1e3 V and later 1e7 V. The kit's res_xhigh_po has a voltage coefficient that turns its body
-   negative above about 1 kV, so a Newton step that overshoots can settle there. The same deck with the
-   trapezoidal method ran the window without it, so the project simulates with method=trap.
+   negative above about 1 kV, so a Newton step that overshoots can settle there. The trapezoidal method
+   ran that window cleanly but, in the full stress runs, left 4 to 6 V on the floating node between the
+   stacked NMOS of the starter's NAND, so it was dropped again. With gear and a 10 ns step the window ran
+   cleanly, so the project keeps gear and the stress bench, the only one that showed the jump, steps at
+   10 ns over shorter runs (0.6 ms cold, 0.3 to 0.7 ms warm).
 
 Loaded phase swing
    The plan budgets 0.7 V peak to peak on the phases at 100 mV with the pump and starter as load. Three

@@ -14,7 +14,8 @@ ROOT = Path(__file__).resolve().parents[1]
 # start condition of the ESRO (Sinha and Schneider, Section 4, condition 10)
 SLOPE_FACTOR = 1.3
 Q_COIL = 20.0
-SWEEP_WIDTH_UM = 10.0
+SWEEP_WIDTH_UM = 8.0
+SEED_MV = 20.0
 
 
 def board():
@@ -25,15 +26,11 @@ def board():
 
 
 def native_width():
-    """Total drawn width of one ESRO device (w times nf), from the cell."""
+    """Total drawn width of one ESRO device, from the cell (w is the total over its fingers)."""
     text = (ROOT / "cells/esro.spice").read_text()
     cards = [line for line in text.splitlines() if "nfet_03v3_nvt" in line and line.lower().startswith("x")]
     stage = [card for card in cards if re.match(r"(?i)^x\S*\s+d1\b", card)]
-    total = 0.0
-    for card in stage:
-        width = float(re.search(r"\bw=([0-9.]+)", card)[1])
-        fingers = re.search(r"\bnf=(\d+)", card)
-        total += width * (int(fingers[1]) if fingers else 1)
+    total = sum(float(re.search(r"\bw=([0-9.]+)", card)[1]) for card in stage)
     if not total:
         raise SystemExit("no native device on d1 in cells/esro.spice")
     return total
@@ -60,7 +57,7 @@ def simulate(vdd):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="results/esro_threshold.csv")
-    parser.add_argument("--inputs", default="0.03,0.04,0.05,0.06")
+    parser.add_argument("--inputs", default="0.02,0.025,0.03,0.04")
     arguments = parser.parse_args()
     parameters = board()
     width = native_width()
@@ -88,7 +85,8 @@ def main():
         writer = csv.writer(stream)
         writer.writerow(["vin_v", "phi_vpp_mv", "envelope_pct", "f_khz", "sustains"])
         for vdd, values, _ in results:
-            sustains = "phi_vpp_mv" in values
+            # steady, and at least twice the 20 mV pk-pk seed
+            sustains = "phi_vpp_mv" in values and float(values["phi_vpp_mv"]) > 2 * SEED_MV
             writer.writerow([vdd, values.get("phi_vpp_mv", ""), values.get("envelope_pct", ""), values.get("f_khz", ""),
                              "yes" if sustains else "no"])
     print(out.read_text(), end="")

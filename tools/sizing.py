@@ -24,7 +24,7 @@ DEVICES = [
     ("pfet_01v8", -1, 5.0, 0.5, 0.5, 0.0),
     ("nfet_03v3_nvt", 1, 5.0, 0.5, 0.1, -0.5),
 ]
-NATIVE = ("nfet_03v3_nvt", 10.0, 0.5)
+NATIVE = ("nfet_03v3_nvt", 8.0, 0.6)
 SUPPLIES = [0.6, 0.8, 1.0, 1.2, 1.5]
 STARVED = [1e-9, 3e-9, 1e-8, 3e-8, 1e-7]
 
