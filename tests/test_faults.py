@@ -21,8 +21,9 @@ def patched_copy(tmp_path, patch):
 
 
 def figures(text, bench):
-    return {name: float(value) for name, value in re.findall(rf"(?m)^\s*{bench}\.(\w+)\s*=\s*(\S+)", text)
-            if re.fullmatch(r"[-+0-9.eE]+", value)}
+    """Figures of one run as signoff sim prints it: "chain slow_cold: name=value, name=value"."""
+    line = re.search(rf"(?m)^{bench} \S+: (.*)$", text)
+    return {name: float(value) for name, value in re.findall(r"(\w+)=([-+0-9.eE]+)(?:,|$)", line[1])} if line else {}
 
 
 def sim(copy, bench, corner):

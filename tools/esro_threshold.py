@@ -50,7 +50,9 @@ def simulate(vdd):
     done = subprocess.run(["signoff", "sim", "signoff/piekick.toml", "esro", "--corner", "tt", "--at", f"vdd={vdd}"],
                           cwd=ROOT, capture_output=True, text=True)
     text = done.stdout + done.stderr
-    values = dict(re.findall(r"(?m)^\s*esro\.(\w+)\s*=\s*([-+0-9.eE]+)", text))
+    # signoff sim prints a run as "esro tt vdd=0.03: name=value, name=value"
+    line = re.search(r"(?m)^esro \S+ vdd=\S+: (.*)$", text)
+    values = dict(re.findall(r"(\w+)=([-+0-9.eE]+)(?:,|$)", line[1])) if line else {}
     return values, text
 
 
