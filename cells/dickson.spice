@@ -72,6 +72,7 @@ xk2 clamp1 clamp1 clamp2 clamp2 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 a
 ckdnw2 clamp2 vss 20f
 xk3 clamp2 clamp2 sense sense sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 ckdnw3 sense vss 20f
+
 * resistor drift, which ngspice drops for res_xhigh_po
 * A source across the resistor, driven by its own current, scales it by 1 - 2.5e-3 (T - 27).
 xkr vss sense_drift vss sky130_fd_pr__res_xhigh_po w=0.35 l=1500 $ 11 Mohm, shunt gate at 0.4 V from 36 nA

@@ -45,14 +45,15 @@ reason there is none) and the test or run that covers it. No limit of the specif
      - serious
      - The chain bench holds the rail at 400 mV from a bench source while the real pump settles, then releases
        it, and gives no figure if vpump or the phase swing fall below budget after the release.
-     - chain bench, and the test ``test_g1_open_fails_rail_lift`` (the pump's phi taken off g1 by a patch
-       applied to a copy), which must leave rail_lift unmet at slow_cold.
+     - chain bench, and the test ``test_g1_open_fails_rail_lift`` (the pump's phi tied to vss by a patch
+       applied to a copy). The test is a listed miss: with one phase the pump still holds vpump at 1.21 V at
+       slow_cold, so the fault does not fail rail_lift by itself.
    * - R6
      - The 60 mV ESRO figure grew from an unset seed of about 0.1 uV and moved with solver tolerances.
      - serious
-     - The esro bench seeds the differential mode with 20 mV between g1 and g2, runs 600 cycles and refuses
-       phi_vpp_mv while the envelope moves by more than 5% over the last 40 cycles. coldstart injects a seeded
-       noise current on each phase.
+     - The esro bench seeds the differential mode with 20 mV between g1 and g2, runs 0.8 ms (about 350
+       cycles) and refuses phi_vpp_mv while the envelope moves by more than 5% over the last 40 cycles.
+       coldstart injects a seeded noise current on each phase, its RMS set from .noise.
      - esro bench at 60 mV at every corner (prints envelope_pct); coldstart at typical.
    * - R7
      - The reference's mismatch alone (about 5.3% sigma) overran the trip window.

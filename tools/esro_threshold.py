@@ -59,7 +59,7 @@ def simulate(vdd):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="results/esro_threshold.csv")
-    parser.add_argument("--inputs", default="0.02,0.025,0.03,0.04")
+    parser.add_argument("--inputs", default="0.015,0.02,0.03,0.04")
     arguments = parser.parse_args()
     parameters = board()
     width = native_width()

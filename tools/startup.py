@@ -20,8 +20,10 @@ def main():
 
     command = ["signoff", "sim", "signoff/piekick.toml", "coldstart", "--corner", "tt", "--at", f"vdd={arguments.vdd}"]
     done = subprocess.run(command, capture_output=True, text=True)
-    (out / "signoff_sim.log").write_text(done.stdout + done.stderr)
-    print(done.stdout, end="")
+    # --at moves every coldstart row to this input, so only the run's own line is kept
+    figures = "".join(line + "\n" for line in (done.stdout + done.stderr).splitlines() if line.startswith("coldstart "))
+    (out / "signoff_sim.log").write_text(figures)
+    print(figures, end="")
     runs = sorted(Path("build/signoff").glob("piekick.sim.coldstart/spec/coldstart/*/coldstart.txt"))
     if done.returncode != 0 or len(runs) != 1:
         print(f"error: the coldstart run failed or left {len(runs)} waveform files", file=sys.stderr)
