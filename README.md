@@ -55,8 +55,7 @@ about 7 minutes of one core. The open rows and their reasons are in signoff/pend
 chain bench refuses its figures at every corner because the loaded phase swing (0.58 V peak to peak at tt) is
 under the 0.7 V budget of the plan, although vpump stays at 1.09 V or more. Without that refusal the rail
 reaches 730 mV and the ring stops 20 us after the release at tt (726 mV and 19 us at slow_cold, 748 mV and
-30 us at fast_hot). The auxiliary current misses 10 uA at
-fast_hot, and a ring node of the starter puts 2.19 V across a 1.8 V device at slow_cold.
+30 us at fast_hot). The auxiliary current misses 10 uA at fast_hot, and a ring node of the starter puts 2.19 V across a 1.8 V device at slow_cold.
 
 The esro bench prints the simulated frequency beside f0 = 1/(2 pi sqrt(C2 L1 (K+1))), with C2 taken from a
 small-signal probe on g1 at the operating point. At 60 mV the simulation gives 441.6 kHz against 454.7 kHz
@@ -64,8 +63,8 @@ at tt, 430.0 against 438.4 kHz at slow_cold and 452.4 against 472.2 kHz at fast_
 4% high. The start condition of the reference (Sinha and Schneider, Section 4, condition 10), with the
 native's gms/gmd from tables/native_gms_gmd.csv at the ESRO's 0.6 um length, a slope factor of 1.3 and Q of
 20, is first met at 20 mV on the table's 10 mV grid at tt. In results/esro_threshold.csv (`make esro-threshold`,
-esro bench at tt, schematic) the loaded ESRO sustains 146 mV peak to peak at 20 mV and does not sustain at
-15 mV, so the simulated threshold lies between 15 and 20 mV.
+esro bench at tt, schematic) the loaded ESRO holds a steady 146 mV peak to peak at 20 mV, and at 15 mV it gives
+no steady oscillation within the 0.8 ms run, so the simulated threshold lies between 15 and 20 mV.
 
 The cold start at tt (coldstart bench, schematic) lifts the rail to 733 mV and trips the monitor 0.19 ms after
 the 100 mV step. From 50 mV the starter never runs within the 0.4 ms run, because vpump only reaches 0.37 V.
