@@ -2,7 +2,6 @@
 """Writes the results table of README.md and doc/datasheet.md from the last `signoff run signoff/piekick.toml`."""
 
 import argparse
-import csv
 import json
 import re
 import sys
