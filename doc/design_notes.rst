@@ -142,3 +142,9 @@ Planted g1 fault
    the fault) and a phase swing of 0.59 V. The pump runs well enough from one phase, so this fault is not
    caught by its own effect, and the chain bench refuses its figures only for the phase swing, as it does on
    the design without the fault. The test stays in as a listed miss.
+
+Reading signoff sim output
+   The threshold tool and the planted-fault test first looked for lines "esro.name = value", but signoff sim
+   prints a run as "esro tt vdd=0.02: name=value, ...", so the tool found no run and the fault test's first
+   check passed on an empty dictionary. Both now read that line through one function,
+   ``piekick.post.sim_figures``, which has its own test.

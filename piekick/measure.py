@@ -146,6 +146,14 @@ def stop_level(rail):
     return np.maximum(0.5 * rail, STOP_FLOOR)
 
 
+def trips(t, rail, stop, lowest=0.5):
+    """Times at which stop rises with the rail above lowest; a rise below it is the reference settling."""
+    t, rail = _checked(t, rail)
+    t, stop = _checked(t, stop)
+    rises = crossings(t, stop - stop_level(rail), 0.0, "rise")
+    return rises[np.interp(rises, t, rail) > lowest]
+
+
 def trip_points(t, rail, stop):
     """Rail voltages at which stop rises (first) and then falls (first after that)."""
     t, rail = _checked(t, rail)

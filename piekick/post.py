@@ -50,6 +50,12 @@ def spice_number(word):
     return float(match[1]) * scale.get((match[2] or "").lower(), 1.0)
 
 
+def sim_figures(text, bench):
+    """Figures of the first run that `signoff sim` prints as "BENCH CORNER: name=value, name=value"."""
+    line = re.search(rf"(?m)^{re.escape(bench)} [^:]+: (.*)$", text)
+    return {name: float(value) for name, value in re.findall(r"(\w+)=([-+0-9.eE]+)(?:,|$)", line[1])} if line else {}
+
+
 def release_time(waves, name="v(release)"):
     if name not in waves:
         raise MeasureError(f"the waveform has no {name}")
@@ -118,10 +124,8 @@ def coldstart(where):
     t, rail, stop = waves["time"], waves["v(rail)"], waves["v(xchip.stop)"]
     emit("v_rail_peak_mv", 1e3 * float(rail.max()))
     emit("vpump_end_v", float(waves["v(xchip.vpump)"][-1]))
-    rises = measure.crossings(t, stop - measure.stop_level(rail), 0.0, "rise")
-    # a stop that rises while the rail is still under 0.5 V is the reference settling, not a trip
-    rises = [time for time in rises if np.interp(time, t, rail) > 0.5]
-    if not rises:
+    rises = measure.trips(t, rail, stop)
+    if not rises.size:
         print("* the rail never tripped the monitor, so there is no t_trip_ms")
         return
     emit("t_trip_ms", rises[0] * 1e3)
@@ -182,8 +186,7 @@ def stress(where):
         t = waves["time"]
         gate, stop, rail = waves["v(xchip.gate)"], waves["v(xchip.stop)"], waves["v(rail)"]
         pulses = measure.pulses(t, gate, GATE_LEVEL)
-        trips = measure.crossings(t, stop - measure.stop_level(rail), 0.0, "rise")
-        trips = trips[np.interp(trips, t, rail) > 0.5] if trips.size else trips
+        trips = measure.trips(t, rail, stop)
         if not pulses:
             problems.append(f"{run}: the gate never pulsed")
         if not trips.size:

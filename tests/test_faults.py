@@ -20,12 +20,6 @@ def patched_copy(tmp_path, patch):
     return copy
 
 
-def figures(text, bench):
-    """Figures of one run as signoff sim prints it: "chain slow_cold: name=value, name=value"."""
-    line = re.search(rf"(?m)^{bench} \S+: (.*)$", text)
-    return {name: float(value) for name, value in re.findall(r"(\w+)=([-+0-9.eE]+)(?:,|$)", line[1])} if line else {}
-
-
 def sim(copy, bench, corner):
     done = subprocess.run(["signoff", "sim", "signoff/piekick.toml", bench, "--corner", corner], cwd=copy,
                           capture_output=True, text=True, timeout=1800)
@@ -40,7 +34,7 @@ def test_g1_open_fails_rail_lift(tmp_path):
     copy = patched_copy(tmp_path, "g1_open.patch")
     assert "xdickson vin vss g2 vpump vss dickson" in (copy / "cells/piekick.spice").read_text()
     text = sim(copy, "chain", "slow_cold")
-    found = figures(text, "chain")
+    found = post_module.sim_figures(text, "chain")
     post = (copy / "build/signoff/piekick.sim.chain/spec/chain/slow_cold/post.log")
     printed = dict(re.findall(r"(?m)^(\w+) = ([-+0-9.eE]+)$", post.read_text())) if post.is_file() else {}
     assert "v_rail_peak_mv" not in found or found["v_rail_peak_mv"] < 600, text

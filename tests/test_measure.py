@@ -297,3 +297,11 @@ def test_trip_points_ignore_a_stop_that_follows_a_rail_near_zero():
     early[rail < 0.1] = rail[rail < 0.1]
     points = measure.trip_points(t, rail, early)
     assert points["rise"] == pytest.approx(0.68, abs=2e-3)
+
+
+def test_trips_skip_a_stop_that_rises_with_a_low_rail():
+    t, rail, stop = monitor_ramp(rise=0.68, fall=0.58)
+    early = stop.copy()
+    early[(rail > 0.3) & (rail < 0.35) & (t < 1e-3)] = 0.4
+    assert measure.trips(t, rail, early) == pytest.approx(measure.trips(t, rail, stop))
+    assert np.interp(measure.trips(t, rail, stop)[0], t, rail) == pytest.approx(0.68, abs=2e-3)

@@ -149,3 +149,10 @@ def test_chain_refuses_a_chain_below_its_budgets(tmp_path, capsys, swing, vpump)
     with pytest.raises(MeasureError, match="no chain figure"):
         post.chain(chain_folder(tmp_path, swing, vpump))
     assert "v_rail_peak_mv =" not in capsys.readouterr().out
+
+
+def test_sim_figures_reads_one_run_line():
+    text = "esro tt vdd=0.02: c2_pf=45.9, f_khz=450.9, phi_vpp_mv=146\nrow esro_sustain, met\n"
+    assert post.sim_figures(text, "esro") == {"c2_pf": 45.9, "f_khz": 450.9, "phi_vpp_mv": 146.0}
+    assert post.sim_figures("chain slow_cold: the post of bench chain exited with 1: error: chain", "chain") == {}
+    assert post.sim_figures("", "chain") == {}

@@ -50,9 +50,9 @@ def simulate(vdd):
     done = subprocess.run(["signoff", "sim", "signoff/piekick.toml", "esro", "--corner", "tt", "--at", f"vdd={vdd}"],
                           cwd=ROOT, capture_output=True, text=True)
     text = done.stdout + done.stderr
-    # signoff sim prints a run as "esro tt vdd=0.03: name=value, name=value"
-    line = re.search(r"(?m)^esro \S+ vdd=\S+: (.*)$", text)
-    values = dict(re.findall(r"(\w+)=([-+0-9.eE]+)(?:,|$)", line[1])) if line else {}
+    sys.path.insert(0, str(ROOT))
+    from piekick.post import sim_figures
+    values = sim_figures(text, "esro")
     return values, text
 
 
@@ -70,8 +70,8 @@ def main():
     for vdd in arguments.inputs.split(","):
         values, text = simulate(vdd)
         results.append((float(vdd), values, text))
-    c2 = next((float(values["c2_pf"]) * 1e-12 for _, values, _ in results if "c2_pf" in values), None)
-    frequency = next((float(values["f_khz"]) * 1e3 for _, values, _ in results if "f_khz" in values), None)
+    c2 = next((values["c2_pf"] * 1e-12 for _, values, _ in results if "c2_pf" in values), None)
+    frequency = next((values["f_khz"] * 1e3 for _, values, _ in results if "f_khz" in values), None)
     if c2 is None or frequency is None:
         print("error: no run printed c2_pf and f_khz", file=sys.stderr)
         return 1
@@ -88,7 +88,7 @@ def main():
         writer.writerow(["vin_v", "phi_vpp_mv", "envelope_pct", "f_khz", "sustains"])
         for vdd, values, _ in results:
             # steady, and at least twice the 20 mV pk-pk seed
-            sustains = "phi_vpp_mv" in values and float(values["phi_vpp_mv"]) > 2 * SEED_MV
+            sustains = "phi_vpp_mv" in values and values["phi_vpp_mv"] > 2 * SEED_MV
             writer.writerow([vdd, values.get("phi_vpp_mv", ""), values.get("envelope_pct", ""), values.get("f_khz", ""),
                              "yes" if sustains else "no"])
     print(out.read_text(), end="")
