@@ -65,11 +65,12 @@ xload1 mirror mirror rail rail sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.
 xload2 out mirror rail rail sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * output
-* Both inverters are skewed toward stop low, so that stop stays low while the rail is too low to bias the comparator.
-xinvn1 back out vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-down
-xinvp1 back out rail rail sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong pull-up
+* The stop inverter is skewed toward stop low with an svt pull-up, so stop stays low while the rail is
+* too low to bias the comparator. The lvt pull-up it had leaked past the pull-down at fs, 70 C.
+xinvn1 back out vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ balanced, so out trips mid-rail where the comparator still has gain
+xinvp1 back out rail rail sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ balanced
 xinvn2 stop back vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong pull-down
-xinvp2 stop back rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, still 0.5 us into a few fF
+xinvp2 stop back rail rail sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak svt pull-up, loaded only by the stop gate of the starter
 
 * wire estimates
 cwire1 vref vss 5f

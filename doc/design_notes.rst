@@ -45,8 +45,30 @@ Comparator tail
 
 Output at a low rail
    With the rail near 0.18 V, stop sat at 45% of the rail because nothing was biased and both inverters sat
-   mid-rail. Both inverters are now skewed toward stop low (weak then strong pull-down), which leaves stop at
-   8 mV at typical.
+   mid-rail. The output inverters were skewed toward stop low, which left stop at 8 mV at typical. Only the
+   stop inverter keeps that skew now (next note).
+
+Stop at a low rail at fs, 70 C
+   At the crossed corner fs, 70 C (development run of the monitor bench, schematic, one sample) stop rose
+   with the rail from about 0.1 V and fell again near 0.22 V, so the bench saw a rising trip at 162 mV. A
+   chain whose rail rests in that window would stop its own ring and stall. The kit's fs corner moves the
+   lvt PMOS threshold by 155 mV against 27 mV for the lvt NMOS, so the weak lvt pull-up of the stop inverter
+   leaked past its pull-down at a gate drive of 0.19 V. The pull-up is now an svt pfet_01v8 (0.42/2 um),
+   whose threshold moves by 37 mV there. That alone left the hysteresis at 41 mV at fs, 70 C: the first
+   inverter, skewed toward a high threshold, only switched once the comparator output came within a few
+   tens of millivolts of the rail, where the load PMOS is out of saturation and the comparator has little
+   gain. Both devices of the first inverter are now 1/1 um, and the hysteresis there is 68 to 78 mV over 16
+   samples.
+
+Trip spread at the sf and fs crossings
+   The kit moves the native's threshold by 43 mV at sf and fs against 20 mV at ss and ff, so the reference
+   spans 369 to 443 mV at 27 C over the five process corners (408 mV at tt, DC sweep of the reference
+   alone). With the fix above, the rising trip at fs, 70 C, high passives spans 584 to 610 mV over 16
+   samples, under the 600 mV limit, and 735 to 758 mV at sf, 0 C (signoff/crossed.toml, schematic). A
+   second attempt widened the natives to 4 um, made the diode 1/2 um and moved the tap to 13/19, which
+   cut the reference's process spread from 18% to 13% and put every trip between 621 and 746 mV, but the
+   higher reference (465 mV) left the comparator no headroom at sf, 0 C, where the hysteresis fell to 28
+   to 38 mV. That attempt was dropped. The crossed trip row stays open in signoff/pending.
 
 Front end
 ---------
