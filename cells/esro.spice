@@ -8,12 +8,7 @@ xm2 d2 g2 vss vss sky130_fd_pr__nfet_03v3_nvt w=32 l=0.6 nf=4 ad=4.64 as=6.96 pd
 * tank capacitors
 * The pump's own load on the phases is small, so C2 is set here. 30 pF lowers the tank
 * impedance against the pump's loss and raises the loaded swing and vpump.
-xcg1 g1 vss sky130_fd_pr__cap_mim_m3_1 w=122 l=122 $ 30 pF, ESRO near 440 kHz; bottom plate on vss shorts its parasitic
-xcg2 g2 vss sky130_fd_pr__cap_mim_m3_1 w=122 l=122
-
-* pad and wire estimates
-cwd1 d1 vss 1p
-cwd2 d2 vss 1p
-cwg1 g1 vss 1p
-cwg2 g2 vss 1p
+* Magic's MIM generator stops at 30 x 30 um, so each 122 x 122 um plate is drawn as 25 units.
+xcg1 g1 vss sky130_fd_pr__cap_mim_m3_1 w=24.4 l=24.4 m=25 $ 30 pF, ESRO near 440 kHz; bottom plate on vss shorts its parasitic
+xcg2 g2 vss sky130_fd_pr__cap_mim_m3_1 w=24.4 l=24.4 m=25
 .ends esro
