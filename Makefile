@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test unit signoff tables startup esro-threshold sweeps clean
+.PHONY: all test unit signoff gds png tables startup esro-threshold sweeps clean
 
 all: test
 
@@ -12,8 +12,20 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: gds
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# drawn cells, built from their scripts
+GDS := build/gds/esro.gds build/gds/dickson.gds
+
+gds: $(GDS)
+
+build/gds/%.gds: layout/%.py layout/common.py
+	$(PYTHON) layout/$*.py $@
+
+# layout pictures (committed)
+png: $(GDS)
+	$(PYTHON) layout/png.py --out doc $(GDS)
 
 # sizing tables swept from the kit (committed)
 tables:

@@ -21,7 +21,6 @@ MIM_GAP = 1.5
 
 SD = 0.55
 PITCH = SD + GATE_L
-NATIVE_MARK = True
 
 
 def finger_order():
@@ -72,8 +71,7 @@ def draw():
         rect(cell, "npc", centre - 0.2, pad[0] + 0.08, centre + 0.2, pad[1] - 0.08)
         cuts(cell, "licon", x0, pad[0], x1, pad[1])
         stack(cell, "li", "met1", centre - 0.2, pad[0], centre + 0.2, pad[1])
-        if NATIVE_MARK or device != "a":
-            rect(cell, "lvid", x0 - 0.1, -0.1, x1 + 0.1, top + 0.1)
+        rect(cell, "lvid", x0 - 0.1, -0.1, x1 + 0.1, top + 0.1)
 
     # sources and drains
     for region in range(count + 1):
