@@ -98,6 +98,26 @@ def esro(where):
     emit("phi_vpp_mv", 1e3 * result["vpp"])
 
 
+def esro_block(where):
+    """The drawn ESRO with its coils, loaded by the pump alone."""
+    waves = measure.read_table(where / "esro_block.txt")
+    text = (where / "run.log").read_text(errors="replace")
+    found = re.search(r"(?m)^c2_pf\s*=\s*(\S+)", text)
+    if not found:
+        raise MeasureError("the deck printed no c2_pf")
+    board = deck_parameters((where / "run.sp").read_text(errors="replace"))
+    inductance = board["l_esro1"] + board["l_esro2"]
+    result = measure.swing(waves["time"], waves["v(g1)"], cycles=20)
+    emit("envelope_pct", 100 * result["envelope_change"])
+    emit("f_khz", result["frequency"] / 1e3)
+    emit("f0_khz", 1 / (2 * math.pi * math.sqrt(float(found[1]) * 1e-12 * inductance)) / 1e3)
+    emit("vpump_v", float(waves["v(vpump)"][-1]))
+    if not result["steady"]:
+        raise MeasureError(f"envelope still moves by {100 * result['envelope_change']:.3g}% over the last 40 cycles, "
+                           "so no phi_vpp_mv")
+    emit("phi_vpp_mv", 1e3 * result["vpp"])
+
+
 def chain(where):
     waves = measure.read_table(where / "chain.txt")
     t = waves["time"]
@@ -229,7 +249,7 @@ def monitor(where):
     emit("stop_below_trip_mv", 1e3 * measure.stop_low_below(t, rail, stop, points["rise"] - 0.01))
 
 
-BENCHES = {"esro": esro, "chain": chain, "coldstart": coldstart, "aux": aux, "starter": starter, "stress": stress,
+BENCHES = {"esro": esro, "esro_block": esro_block, "chain": chain, "coldstart": coldstart, "aux": aux, "starter": starter, "stress": stress,
            "monitor": monitor}
 
 

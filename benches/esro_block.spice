@@ -1,0 +1,30 @@
+ESRO with its coils, loaded by the pump alone, phase swing after 300 cycles
+.include $ROOT/cells/dickson.spice
+.include $ROOT/benches/board.spice
+
+xesro d1 d2 g1 g2 0 esro
+xpump vin g1 g2 vpump 0 dickson
+
+* the running starter's draw from vpump, about 0.25 uA at 1 V
+rstarter vpump 0 4meg
+
+* small-signal probe for C2, no current in the transient
+iprobe 0 g1 dc 0 ac 1
+
+* differential seed, 20 mV between the phases
+.ic v(g1)=10m v(g2)=-10m
+
+.control
+ac lin 1 20meg 20meg
+let c2 = imag(1/v(g1))/(2*pi*20e6)
+let c2_pf = c2*1e12
+print c2_pf
+save v(g1) v(g2) v(vpump) i(vmeter)
+tran 20n 0.8m 0 20n
+let i_in = i(vmeter)
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata esro_block.txt v(g1) v(g2) v(vpump) i_in
+.endc
+.end
