@@ -148,3 +148,60 @@ Reading signoff sim output
    prints a run as "esro tt vdd=0.02: name=value, ...", so the tool found no run and the fault test's first
    check passed on an empty dictionary. Both now read that line through one function,
    ``piekick.post.sim_figures``, which has its own test.
+
+Layout
+------
+
+The ESRO pair and the Dickson pump with its clamp are drawn by short gdstk scripts in layout/ (``make gds``
+writes build/gds/esro.gds and build/gds/dickson.gds), each with its device sizes as named constants at the top.
+signoff runs the kit's KLayout deck, Magic's full DRC and netgen on the built GDS, and the chain benches
+simulate Magic's extraction of both cells (capacitance only). ``make png`` draws the pictures in doc/.
+
+ESRO pair
+   The two nfet_03v3_nvt (4 fingers of 8 x 0.6 um each) share one diffusion in the order dummy, AABBBBAA,
+   dummy, so the finger pairs of each device sit about a common centroid (ABBA by pairs). The sources and both
+   dummies are tied to a p+ tap ring on vss, and d1, d2, g1 and g2 run on metal 2 buses. Each finger needs the
+   thick-oxide layer (hvi, 75/20), lvtn (125/44) and the native marker (areaid.lvNative, 81/60) over its gate.
+   Without the native marker Magic reads the finger as nfet_05v0_nvt, which the planted fault
+   tests/faults/esro_native_marker.patch relies on. The two gate MIMs are mirrored about the pair, each on its
+   own vss bottom plate.
+
+Dickson pump
+   The 13 diodes sit in a row along a 24 um channel, each in its own p-well inside a deep n-well (6.3 x 9.3 um)
+   with an n-well ring. The p-well tap is tied to the anode (gate and drain) and the ring to the cathode. The
+   odd stage MIMs lie above the channel and the even ones below it, and the bottom plates of each row are joined
+   into one metal 3 plate. So the phi and phib lines are the plates themselves, of the same shape and length.
+   The output MIM and the clamp are placed at the end of the row. The clamp diodes have their p-well and ring at
+   the source, the shunt sits on the substrate inside a vss tap ring, and the res_xhigh_po pull-down is a meander
+   of 16 segments of 93.75 um in series, joined on li. The whole cell uses one ground (vss) for its substrate.
+
+MIM units
+   Magic's MIM generator draws at most 30 x 30 um (its lmax and wmax), so every capacitor is drawn as equal
+   units in parallel, and the schematics give the units with m:
+
+   ===================  ===============  ================  ==============================
+   Capacitor            Schematic plate  Units             Model capacitance, typical
+   ===================  ===============  ================  ==============================
+   ESRO gate (xcg1,2)   122 x 122 um     25 of 24.4 um     30.14 pF (one plate: 29.84 pF)
+   Stage (xc1 to xc12)  89.5 x 89.5 um   9 of 29.83 um     16.18 pF (one plate: 16.07 pF)
+   Output (xcout)       100 x 100 um     16 of 25 um       20.24 pF (one plate: 20.06 pF)
+   ===================  ===============  ================  ==============================
+
+   The drawn area equals that of the single plate within 0.03%. The kit's model widens every side by
+   sw_cap_mim_dw (0.15 um at typical), so the units carry 0.65 to 1.0% more capacitance than one plate.
+
+Clamp resistor drift
+   ngspice drops the temperature coefficient of res_xhigh_po, and the schematic put it back with a zero-volt
+   source and a behavioural current source across the pull-down (Resistor drift, above). LVS refuses both, and
+   the extraction has neither, so in the extracted runs the pull-down keeps its 27 C value at every corner.
+   At 0 C the real resistor is higher, which lifts the shunt's gate and its sink, and at 70 C it is lower, which
+   cuts the leakage. Leaving the drift out therefore errs on the safe side for both clamp limits, as the clamp
+   bench shows on the schematic (``signoff sim signoff/piekick.toml clamp --corner CORNER``, once on the cells as
+   drawn and once on a scratch copy with the two drift elements put back):
+
+   ==============  ===================================  =====================================
+   Pull-down       clamp_leak, fast_hot (nA at 1.0 V)   clamp_hold, slow_cold (sink at 1.9 V)
+   ==============  ===================================  =====================================
+   with drift      25.51 nA                             11.13 uA
+   at 27 C value   25.76 nA                             10.04 uA
+   ==============  ===================================  =====================================
