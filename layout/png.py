@@ -25,24 +25,33 @@ SHOWN = [
     ((71, 20), "#b34fb3", "metal 4"),
 ]
 
+# a close view beside the whole cell: x0, y0, x1, y1 in um
+DETAIL = {"esro": (-6, -7, 18, 13), "dickson": (-8, -10, 16, 10)}
+
 
 def picture(gds, png):
     library = gdstk.read_gds(str(gds))
     top = library.top_level()[0]
-    figure, axes = plt.subplots(figsize=(8, 4.5), dpi=100)
+    figure, (whole, detail) = plt.subplots(1, 2, figsize=(10, 4.5), dpi=100, gridspec_kw={"width_ratios": [3, 1]})
     polygons = top.get_polygons()
-    for key, colour, name in SHOWN:
-        shapes = [polygon.points for polygon in polygons if (polygon.layer, polygon.datatype) == key]
-        if shapes:
-            axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none", alpha=0.55, label=name))
+    for axes in (whole, detail):
+        for key, colour, name in SHOWN:
+            shapes = [polygon.points for polygon in polygons if (polygon.layer, polygon.datatype) == key]
+            if shapes:
+                axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors=colour, linewidths=0.2, alpha=0.55,
+                                                   label=name))
+        axes.set_aspect("equal")
+        axes.set_xlabel("um")
     (x0, y0), (x1, y1) = top.bounding_box()
     margin = 0.02 * max(x1 - x0, y1 - y0)
-    axes.set_xlim(x0 - margin, x1 + margin)
-    axes.set_ylim(y0 - margin, y1 + margin)
-    axes.set_aspect("equal")
-    axes.set_xlabel("um")
-    axes.set_title(f"{top.name} ({x1 - x0:.0f} x {y1 - y0:.0f} um)")
-    axes.legend(loc="upper left", bbox_to_anchor=(1.01, 1), fontsize=7, frameon=False)
+    whole.set_xlim(x0 - margin, x1 + margin)
+    whole.set_ylim(y0 - margin, y1 + margin)
+    whole.set_title(f"{top.name} ({x1 - x0:.0f} x {y1 - y0:.0f} um)")
+    box = DETAIL.get(top.name, (x0, y0, x1, y1))
+    detail.set_xlim(box[0], box[2])
+    detail.set_ylim(box[1], box[3])
+    detail.set_title("detail")
+    detail.legend(loc="upper left", bbox_to_anchor=(1.02, 1), fontsize=7, frameon=False)
     figure.tight_layout()
     figure.savefig(png)
     plt.close(figure)
