@@ -205,3 +205,30 @@ Clamp resistor drift
    with drift      25.51 nA                             11.13 uA
    at 27 C value   25.76 nA                             10.04 uA
    ==============  ===================================  =====================================
+
+Extracted core
+   The chain benches of signoff/piekick.toml now simulate the extracted esro and dickson, with the starter and
+   monitor still schematic. The table gives one run of ``signoff sim signoff/piekick.toml BENCH --corner tt``
+   for each, and the schematic figures come from the same command on a scratch copy of the project as it stood
+   before the cells were drawn (with the wire, well and bottom-plate estimates):
+
+   ========================  ==============  ==============  ==========================
+   Figure (bench, tt)        Schematic       Extracted       Run time, sch. / extr.
+   ========================  ==============  ==============  ==========================
+   phi_vpp_mv (esro, 60 mV)  486.9           488.1           208 s / 310 s
+   f_khz (esro, 60 mV)       441.6           521.2
+   c2_pf (esro, 60 mV)       45.9            32.5
+   vpump_v (esro, 60 mV)     0.842           0.849
+   i_in_ua (esro, 60 mV)     40.7            37.9
+   i_leak_na (clamp)         5.814           5.815           2 s / 4 s
+   i_sink_1v9_ua (clamp)     74.00           73.99
+   ========================  ==============  ==============  ==========================
+
+   The ESRO runs 18% faster on the extracted core because the schematic's bottom-plate estimate was far too
+   large. It put 15% of each stage MIM (2.4 pF) from the phase line to vss, 14.7 pF a phase with the wire
+   estimate, while Magic finds 0.72 pF from each drawn phase line to vss. The coil resistances of the board
+   were set at 440 kHz, so a corner that runs more than 20% above that needs them recomputed.
+
+   The ESRO's own row, on the ESRO and its coils loaded by the pump alone with 4 Mohm on vpump
+   (signoff/esro.toml, bench esro_block, extracted esro and schematic dickson), gives 456.8 mV at tt, 477.0 mV
+   at slow_cold and 424.2 mV at fast_hot from 60 mV, each run under half a minute.
