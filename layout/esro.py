@@ -87,9 +87,8 @@ def draw():
             rect(cell, "met1", centre - 0.2, vss_bus[0], centre + 0.2, top)
             cuts(cell, "mcon", centre - 0.165, -2.2, centre + 0.165, -1.75)
 
-    # substrate tap, tied to the sources where they cross it
+    # substrate tap, tied to the sources where they cross it, and the thick oxide
     tap_ring(cell, -1.6, -2.2, diff_right + 1.6, top + 1.9, 0.45, "psdm")
-
     rect(cell, "hvi", -2.0, -2.6, diff_right + 2.0, top + 2.3)
 
     # gate MIMs, mirrored about the pair
