@@ -3,10 +3,9 @@
 
 * diode cells
 * Each p-well sits at the diode's anode and its deep n-well at the cathode, so the
-* well junctions conduct only in the diode's own forward direction. The junctions are left
-* out (the extraction keeps their capacitance): the kit's pw2dn model steps from nothing to
-* 0.37 mA between 0.6 and 0.7 V and stalled the transient, and in forward bias the MOS
-* diode conducts first.
+* well junctions conduct only in the diode's own forward direction. The junction diodes are
+* left out: the kit's pw2dn model steps from nothing to 0.37 mA between 0.6 and 0.7 V and
+* stalled the transient, and in forward bias the MOS diode conducts first.
 xd1 vin vin stage1 vin sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um keeps the 13 drops near 0.4 V at 1 uA
 xd2 stage1 stage1 stage2 stage1 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xd3 stage2 stage2 stage3 stage2 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
