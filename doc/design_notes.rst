@@ -227,7 +227,8 @@ Extracted core
    The ESRO runs 18% faster on the extracted core because the schematic's bottom-plate estimate was far too
    large. It put 15% of each stage MIM (2.4 pF) from the phase line to vss, 14.7 pF a phase with the wire
    estimate, while Magic finds 0.72 pF from each drawn phase line to vss. The coil resistances of the board
-   were set at 440 kHz, so a corner that runs more than 20% above that needs them recomputed.
+   were set at 440 kHz, and the extracted esro bench at fast_hot runs at 543.0 kHz (448.3 mV from 60 mV, 251 s),
+   23% above it, so they need to be recomputed for the extracted core.
 
    The ESRO's own row, on the ESRO and its coils loaded by the pump alone with 4 Mohm on vpump
    (signoff/esro.toml, bench esro_block, extracted esro and schematic dickson), gives 456.8 mV at tt, 477.0 mV
