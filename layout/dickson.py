@@ -28,7 +28,7 @@ SHUNT_W = 10.0
 SHUNT_L = 1.0
 RESISTOR_W = 0.35
 RESISTOR_L = 1500.0
-RESISTOR_SEGMENTS = 16
+RESISTOR_LEGS = 16
 
 MIM_GAP = 1.5
 SD = 0.55
@@ -163,32 +163,31 @@ def shunt(cell, x, y):
 
 
 def resistor(cell, x, y):
-    """res_xhigh_po as a meander of equal segments in series; x, y is the first body's lower left.
+    """res_xhigh_po as one meander of poly; x, y is the first leg's lower left.
 
-    Returns the metal 1 pads of the two free ends, both at the bottom.
+    Returns the metal 1 pads of its two ends, both at the bottom.
     """
-    body = RESISTOR_L / RESISTOR_SEGMENTS
     pitch = RESISTOR_W + 1.15
-    count = RESISTOR_SEGMENTS
+    count = RESISTOR_LEGS
+    leg = (RESISTOR_L - (count - 1) * pitch) / count
     right = x + (count - 1) * pitch + RESISTOR_W
-    low, high = y - 2.08, y + body + 2.08
+    low, high = y - 2.08, y + leg + RESISTOR_W
     rect(cell, "urpm", x - 0.2, low - 0.2, right + 0.2, high + 0.2)
     rect(cell, "psdm", x - 0.4, low - 0.4, right + 0.4, high + 0.4)
     rect(cell, "npc", x - 0.1, low - 0.1, right + 0.1, high + 0.1)
     for index in range(count):
         left = x + index * pitch
-        rect(cell, "poly", left, low, left + RESISTOR_W, high)
-        rect(cell, "polyres", left, y, left + RESISTOR_W, y + body)
-        for end in ((y - 2.0, y), (y + body, y + body + 2.0)):
-            rect(cell, "licon", left + 0.08, end[0], left + 0.27, end[1])
-            rect(cell, "li", left, end[0] - 0.08, left + RESISTOR_W, end[1] + 0.08)
-        if index < count - 1:
-            at_top = index % 2 == 0
-            end = (y + body - 0.08, y + body + 2.08) if at_top else (y - 2.08, y + 0.08)
-            rect(cell, "li", left, end[0], left + pitch + RESISTOR_W, end[1])
+        for layer in ("poly", "polyres"):
+            rect(cell, layer, left, y, left + RESISTOR_W, y + leg)
+            if index < count - 1:
+                bend = (y + leg, y + leg + RESISTOR_W) if index % 2 == 0 else (y - RESISTOR_W, y)
+                rect(cell, layer, left, bend[0], left + pitch + RESISTOR_W, bend[1])
     pads = []
     for left in (x, x + (count - 1) * pitch):
-        box = (left, y - 2.08, left + RESISTOR_W, y + 0.08)
+        rect(cell, "poly", left, low, left + RESISTOR_W, y)
+        rect(cell, "licon", left + 0.08, y - 2.0, left + 0.27, y)
+        box = (left, low, left + RESISTOR_W, y + 0.08)
+        rect(cell, "li", *box)
         cuts(cell, "mcon", *box)
         rect(cell, "met1", *box)
         pads.append(box)
