@@ -172,8 +172,8 @@ Dickson pump
    odd stage MIMs lie above the channel and the even ones below it, and the bottom plates of each row are joined
    into one metal 3 plate. So the phi and phib lines are the plates themselves, of the same shape and length.
    The output MIM and the clamp are placed at the end of the row. The clamp diodes have their p-well and ring at
-   the source, the shunt sits on the substrate inside a vss tap ring, and the res_xhigh_po pull-down is a meander
-   of 16 segments of 93.75 um in series, joined on li. The whole cell uses one ground (vss) for its substrate.
+   the source, the shunt sits on the substrate inside a vss tap ring, and the res_xhigh_po pull-down is one poly
+   meander of 16 legs, which Magic extracts as a single resistor of l = 1500.0 um. The whole cell uses one ground (vss) for its substrate.
 
 MIM units
    Magic's MIM generator draws at most 30 x 30 um (its lmax and wmax), so every capacitor is drawn as equal
@@ -233,3 +233,13 @@ Extracted core
    The ESRO's own row, on the ESRO and its coils loaded by the pump alone with 4 Mohm on vpump
    (signoff/esro.toml, bench esro_block, extracted esro and schematic dickson), gives 456.8 mV at tt, 477.0 mV
    at slow_cold and 424.2 mV at fast_hot from 60 mV, each run under half a minute.
+
+Chain bench time on the extracted core
+   The pull-down was first drawn as 16 straight segments of 93.75 um joined on li. Magic extracts that as 16
+   resistors in series, each with the kit's voltage-dependent body, two heads and two parasitic capacitors,
+   and the chain bench at tt (``signoff sim signoff/piekick.toml chain --corner tt``) did not finish within its
+   10 minutes. The esro bench at tt took 310 s against 208 s on the schematic. In two scratch runs of the
+   esro bench at tt, made at the same time on the same machine, the extracted dickson with its 16 resistors
+   and a schematic esro took 217 s, while both extracted cells with the 16 resistors replaced by one of
+   1500 um took 155 s, with the same figures (488.1 mV, 521.2 kHz). The pull-down is now a single meander
+   bent in poly, which Magic extracts as one resistor of l = 1500.0 um.
