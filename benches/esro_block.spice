@@ -5,9 +5,6 @@ ESRO with its coils, loaded by the pump alone, phase swing after 300 cycles
 xesro d1 d2 g1 g2 0 esro
 xpump vin g1 g2 vpump 0 dickson
 
-* the running starter's draw from vpump, about 0.25 uA at 1 V
-rstarter vpump 0 4meg
-
 * small-signal probe for C2, no current in the transient
 iprobe 0 g1 dc 0 ac 1
 

@@ -215,24 +215,33 @@ Extracted core
    ========================  ==============  ==============  ==========================
    Figure (bench, tt)        Schematic       Extracted       Run time, sch. / extr.
    ========================  ==============  ==============  ==========================
-   phi_vpp_mv (esro, 60 mV)  486.9           488.1           208 s / 310 s
+   phi_vpp_mv (esro, 60 mV)  486.9           488.1           208 s / 177 s
    f_khz (esro, 60 mV)       441.6           521.2
    c2_pf (esro, 60 mV)       45.9            32.5
    vpump_v (esro, 60 mV)     0.842           0.849
    i_in_ua (esro, 60 mV)     40.7            37.9
-   i_leak_na (clamp)         5.814           5.815           2 s / 4 s
-   i_sink_1v9_ua (clamp)     74.00           73.99
+   phi_vpp_min_v (chain)     0.574           0.567           548 s / 600 s
+   vpump_min_v (chain)       1.331           1.315
+   i_leak_na (clamp)         5.814           5.814           2 s / 4 s
+   i_sink_1v9_ua (clamp)     74.00           74.02
    ========================  ==============  ==============  ==========================
 
-   The ESRO runs 18% faster on the extracted core because the schematic's bottom-plate estimate was far too
+   The chain bench still withholds its figures on the extracted core, for the phase swing under its 0.7 V
+   budget as on the schematic. Its refused figures are a stop 21.6 us after the release with the rail at
+   740 mV (schematic: 19.5 us and 730 mV). Note that the extracted chain run took 600 s of the bench's
+   10 minutes, the schematic one 548 s.
+
+   The ESRO's frequency is 18% higher on the extracted core because the schematic's bottom-plate estimate was far too
    large. It put 15% of each stage MIM (2.4 pF) from the phase line to vss, 14.7 pF a phase with the wire
    estimate, while Magic finds 0.72 pF from each drawn phase line to vss. The coil resistances of the board
-   were set at 440 kHz, and the extracted esro bench at fast_hot runs at 543.0 kHz (448.3 mV from 60 mV, 251 s),
-   23% above it, so they need to be recomputed for the extracted core.
+   were set at 440 kHz, and the extracted esro bench at fast_hot runs at 543.0 kHz (448.3 mV from 60 mV, 251 s,
+   with the pull-down still in 16 segments, which left the figures at tt unchanged), 23% above it, so they need
+   to be recomputed for the extracted core.
 
-   The ESRO's own row, on the ESRO and its coils loaded by the pump alone with 4 Mohm on vpump
-   (signoff/esro.toml, bench esro_block, extracted esro and schematic dickson), gives 456.8 mV at tt, 477.0 mV
-   at slow_cold and 424.2 mV at fast_hot from 60 mV, each run under half a minute.
+   The ESRO's own row, on the ESRO and its coils loaded by the pump alone (signoff/esro.toml, bench
+   esro_block, extracted esro and schematic dickson), gives 503.3 mV at tt, 504.2 mV
+   at slow_cold and 474.1 mV at fast_hot from 60 mV (``signoff run signoff/esro.toml``), each run under half
+   a minute.
 
 Chain bench time on the extracted core
    The pull-down was first drawn as 16 straight segments of 93.75 um joined on li. Magic extracts that as 16
