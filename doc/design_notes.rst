@@ -170,3 +170,107 @@ Reading signoff sim output
    prints a run as "esro tt vdd=0.02: name=value, ...", so the tool found no run and the fault test's first
    check passed on an empty dictionary. Both now read that line through one function,
    ``piekick.post.sim_figures``, which has its own test.
+
+Layout
+------
+
+The ESRO pair and the Dickson pump with its clamp are drawn by short gdstk scripts in layout/ (``make gds``
+writes build/gds/esro.gds and build/gds/dickson.gds), each with its device sizes as named constants at the top.
+signoff runs the kit's KLayout deck, Magic's full DRC and netgen on the built GDS, and the chain benches
+simulate Magic's extraction of both cells (capacitance only). ``make png`` draws the pictures in doc/.
+
+ESRO pair
+   The two nfet_03v3_nvt (4 fingers of 8 x 0.6 um each) share one diffusion in the order dummy, AABBBBAA,
+   dummy, so the finger pairs of each device sit about a common centroid (ABBA by pairs). The sources and both
+   dummies are tied to a p+ tap ring on vss, and d1, d2, g1 and g2 run on metal 2 buses. Each finger needs the
+   thick-oxide layer (hvi, 75/20), lvtn (125/44) and the native marker (areaid.lvNative, 81/60) over its gate.
+   Without the native marker Magic reads the finger as nfet_05v0_nvt, which the planted fault
+   tests/faults/esro_native_marker.patch relies on. The two gate MIMs are mirrored about the pair, each on its
+   own vss bottom plate.
+
+Dickson pump
+   The 13 diodes sit in a row along a 24 um channel, each in its own p-well inside a deep n-well (6.3 x 9.3 um)
+   with an n-well ring. The p-well tap is tied to the anode (gate and drain) and the ring to the cathode. The
+   odd stage MIMs lie above the channel and the even ones below it, and the bottom plates of each row are joined
+   into one metal 3 plate. So the phi and phib lines are the plates themselves, of the same shape and length.
+   The output MIM and the clamp are placed at the end of the row. The clamp diodes have their p-well and ring at
+   the source, the shunt sits on the substrate inside a vss tap ring, and the res_xhigh_po pull-down is one poly
+   meander of 16 legs, which Magic extracts as a single resistor of l = 1500.0 um. The whole cell uses one ground (vss) for its substrate.
+
+MIM units
+   Magic's MIM generator draws at most 30 x 30 um (its lmax and wmax), so every capacitor is drawn as equal
+   units in parallel, and the schematics give the units with m:
+
+   ===================  ===============  ================  ==============================
+   Capacitor            Schematic plate  Units             Model capacitance, typical
+   ===================  ===============  ================  ==============================
+   ESRO gate (xcg1,2)   122 x 122 um     25 of 24.4 um     30.14 pF (one plate: 29.84 pF)
+   Stage (xc1 to xc12)  89.5 x 89.5 um   9 of 29.83 um     16.18 pF (one plate: 16.07 pF)
+   Output (xcout)       100 x 100 um     16 of 25 um       20.24 pF (one plate: 20.06 pF)
+   ===================  ===============  ================  ==============================
+
+   The drawn area equals that of the single plate within 0.03%. The kit's model widens every side by
+   sw_cap_mim_dw (0.15 um at typical), so the units carry 0.65 to 1.0% more capacitance than one plate.
+
+Clamp resistor drift
+   ngspice drops the temperature coefficient of res_xhigh_po, and the schematic put it back with a zero-volt
+   source and a behavioural current source across the pull-down (Resistor drift, above). LVS refuses both, and
+   the extraction has neither, so in the extracted runs the pull-down keeps its 27 C value at every corner.
+   At 0 C the real resistor is higher, which lifts the shunt's gate and its sink, and at 70 C it is lower, which
+   cuts the leakage. Leaving the drift out therefore errs on the safe side for both clamp limits, as the clamp
+   bench shows on the schematic (``signoff sim signoff/piekick.toml clamp --corner CORNER``, once on the cells as
+   drawn and once on a scratch copy with the two drift elements put back):
+
+   ==============  ===================================  =====================================
+   Pull-down       clamp_leak, fast_hot (nA at 1.0 V)   clamp_hold, slow_cold (sink at 1.9 V)
+   ==============  ===================================  =====================================
+   with drift      25.51 nA                             11.13 uA
+   at 27 C value   25.76 nA                             10.04 uA
+   ==============  ===================================  =====================================
+
+Extracted core
+   The chain benches of signoff/piekick.toml now simulate the extracted esro and dickson, with the starter and
+   monitor still schematic. The table gives one run of ``signoff sim signoff/piekick.toml BENCH --corner tt``
+   for each, and the schematic figures come from the same command on a scratch copy of the project as it stood
+   before the cells were drawn (with the wire, well and bottom-plate estimates):
+
+   ========================  ==============  ==============  ==========================
+   Figure (bench, tt)        Schematic       Extracted       Run time, sch. / extr.
+   ========================  ==============  ==============  ==========================
+   phi_vpp_mv (esro, 60 mV)  486.9           488.1           208 s / 177 s
+   f_khz (esro, 60 mV)       441.6           521.2
+   c2_pf (esro, 60 mV)       45.9            32.5
+   vpump_v (esro, 60 mV)     0.842           0.849
+   i_in_ua (esro, 60 mV)     40.7            37.9
+   phi_vpp_min_v (chain)     0.574           0.567           548 s / 600 s
+   vpump_min_v (chain)       1.331           1.315
+   i_leak_na (clamp)         5.814           5.814           2 s / 4 s
+   i_sink_1v9_ua (clamp)     74.00           74.02
+   ========================  ==============  ==============  ==========================
+
+   The chain bench still withholds its figures on the extracted core, for the phase swing under its 0.7 V
+   budget as on the schematic. Its refused figures are a stop 21.6 us after the release with the rail at
+   740 mV (schematic: 19.5 us and 730 mV). Note that the extracted chain run took 600 s of the bench's
+   10 minutes, the schematic one 548 s.
+
+   The ESRO's frequency is 18% higher on the extracted core because the schematic's bottom-plate estimate was far too
+   large. It put 15% of each stage MIM (2.4 pF) from the phase line to vss, 14.7 pF a phase with the wire
+   estimate, while Magic finds 0.72 pF from each drawn phase line to vss. The coil resistances of the board
+   were set at 440 kHz, and the extracted esro bench at fast_hot runs at 543.0 kHz (448.3 mV from 60 mV, 251 s,
+   with the pull-down still in 16 segments, which left the figures at tt unchanged), 23% above it, so they need
+   to be recomputed for the extracted core.
+
+   The ESRO's own row, on the ESRO and its coils loaded by the pump alone (signoff/esro.toml, bench
+   esro_block, extracted esro and schematic dickson), gives 503.3 mV at tt, 504.2 mV
+   at slow_cold and 474.1 mV at fast_hot from 60 mV (``signoff run signoff/esro.toml``), each run under half
+   a minute.
+
+Chain bench time on the extracted core
+   The pull-down was first drawn as 16 straight segments of 93.75 um joined on li. Magic extracts that as 16
+   resistors in series, each with the kit's voltage-dependent body, two heads and two parasitic capacitors,
+   and the chain bench at tt (``signoff sim signoff/piekick.toml chain --corner tt``) did not finish within its
+   10 minutes. The esro bench at tt took 310 s against 208 s on the schematic. In two scratch runs of the
+   esro bench at tt, made at the same time on the same machine, the extracted dickson with its 16 resistors
+   and a schematic esro took 217 s, while both extracted cells with the 16 resistors replaced by one of
+   1500 um took 155 s, with the same figures (488.1 mV, 521.2 kHz). The pull-down is now a single meander
+   bent in poly, which Magic extracts as one resistor of l = 1500.0 um.
