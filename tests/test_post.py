@@ -1,5 +1,6 @@
 import re
 import struct
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -36,11 +37,23 @@ def test_emit_refuses_nan(capsys):
 DRIFT = r"i=i\((v\w+)\)\*\(1/\(1 - 2\.5e-3\*\(temper - 27\)\) - 1\)"
 
 
+def drawn_cells():
+    config = tomllib.loads((ROOT / "signoff/piekick.toml").read_text())
+    return {cell["name"] for cell in config.get("cell", []) if cell.get("layout")}
+
+
 def test_every_xhigh_po_carries_the_drift():
-    """Each string of res_xhigh_po, joined at nodes other than the supplies, feeds a drift source."""
+    """Each string of res_xhigh_po in a schematic cell, joined at nodes other than the supplies, feeds a drift source.
+
+    A drawn cell is simulated from its extraction, which has no drift source, and LVS refuses one in its schematic.
+    """
     supplies = {"vss", "vpump", "rail", "0"}
     found = 0
+    drawn = drawn_cells()
+    assert "dickson" in drawn
     for path in sorted((ROOT / "cells").glob("*.spice")):
+        if path.stem in drawn:
+            continue
         text = path.read_text()
         resistors = re.findall(r"(?im)^x\S*\s+(\S+)\s+(\S+)\s+\S+\s+sky130_fd_pr__res_xhigh_po\b", text)
         if not resistors:
