@@ -35,7 +35,7 @@ cdnw13 vpump vss 25f
 
 * stage capacitors
 * The bottom plate faces the phase line, so its parasitic only retunes the ESRO tank.
-xc1 stage1 phi sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6 $ 4 pF, each stage's I/(f C) adds to the phase swing
+xc1 stage1 phi sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6 $ 4 pF, kept small because each stage's droop I/(f C) lifts the phase swing
 cbot1 phi vss 0.6p $ bottom plate, 15% of the MIM
 xc2 stage2 phib sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6
 cbot2 phib vss 0.6p

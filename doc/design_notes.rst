@@ -73,16 +73,85 @@ Solver hang and false steps
    10 ns over shorter runs (0.6 ms cold, 0.3 to 0.7 ms warm).
 
 Loaded phase swing
-   The plan budgets 0.7 V peak to peak on the phases at 100 mV with the pump and starter as load. Three
-   attempts, each a 1 ms development run at tt with a 4 Mohm load on vpump:
+   The plan budgets 0.7 V peak to peak on the phases at 100 mV with the pump and starter as load. The first
+   three attempts were 1 ms development runs at tt with a 4 Mohm load on vpump:
 
    1. Natives from 16 to 32 um: 0.506 to 0.539 V, vpump 0.80 to 1.01 V.
    2. Stage capacitors from 16 to 12 pF: 0.506 to 0.509 V, no gain.
    3. 30 pF of MIM on each gate with the 32 um natives: 0.566 V, vpump 1.20 V, ESRO at 415 kHz.
 
-   The third is built. In the chain at tt the swing is 0.577 V, so the chain bench, which gives no figure
-   below the budget, leaves rail_trip_time and rail_lift unmet although vpump (1.34 V) meets its own
-   budget. The swing stays an open budget in signoff/pending.
+   The third was built, with 16 pF stages and 4/0.35 um diodes. In the chain it gave 0.58 V at tt, 0.61 V at
+   slow_cold and 0.53 V at fast_hot, so the chain bench withheld rail_trip_time and rail_lift although vpump
+   (1.09 to 1.43 V) met its own budget.
+
+   The pump does not load the phases like a resistor. It clamps them. A diode conducts only while the stage
+   below it leads the stage above by more than its drop, so the phase swing settles where the pump's charge
+   just matches what the ESRO can push into it. That is about VD + vpump/12 + I/(f C), with VD the diode's
+   drop, I the pump's output current, f the ESRO frequency and C a stage capacitor. The ESRO, which swings
+   1.51 V alone, is close to a current drive at this point. With the clamp taken out and vpump forced at 1.3 V
+   (front end alone at tt, 100 mV, 1.2 ms, 20 mV differential seed, schematic), 16, 8 and 4 pF stages gave
+   0.596, 0.633 and 0.725 V while the pump's output stayed at 0.41 to 0.42 uA. With 16 pF and 4/0.35 um
+   diodes the last term is only 60 mV and the drop about 0.43 V, so the phases were pinned near 0.6 V
+   whatever the ESRO could do. The stage capacitors' bottom plates hang on the phase lines and only retune
+   the tank. A body on the cathode would raise the drop, but it would forward-bias the drain junction once
+   the reverse voltage (about 0.9 V) passes 0.6 V, so every diode keeps its p-well on the anode (not
+   simulated). Where vpump reaches the clamp, the surplus goes into the shunt and the phases stay pinned at
+   the clamp's level.
+
+   Three more attempts raise the clamp level. The front-end runs below load vpump with the real csro (stop
+   low, 0.5 pF on its gate) or with 4 Mohm, and are schematic.
+
+   4. Stage capacitors alone, 4/0.35 um diodes, 4 Mohm: 4 pF gave 0.730 V at tt, 0.706 V at slow_cold and
+      0.752 V at fast_hot, and 3 pF gave 0.791 V at tt. The last term grows with the ESRO's current, which
+      doubles at 200 mV, so 3 pF swung 1.79 V at tt and 2.00 V at fast_hot and 4 pF 1.81 V at fast_hot,
+      over the 1.7 V budget.
+   5. Diodes alone at 16 pF, at tt with 4 Mohm: 1/0.35, 0.42/0.35, 1/1 and 0.42/2 um gave 0.666, 0.684,
+      0.675 and 0.770 V. A fixed drop is added at both ends of the input range, so 0.42/2 um swung only
+      0.98 V at 200 mV at fast_hot, but it drops with temperature (0.737 V at fast_hot) and at slow_cold
+      the pump then carried only 0.25 uA (vpump 1.01 V).
+   6. Both, 4 pF stages and 0.42/2 um diodes, with the real csro: 0.819 V at tt, 0.826 V at slow_cold and
+      0.809 V at fast_hot, vpump 1.32, 1.40 and 1.10 V, ESRO at 486, 470 and 500 kHz. With 4 Mohm at 200
+      mV the swing is 1.37 V at tt and 1.52 V at fast_hot, and the diodes' reverse voltage at most 1.38 V.
+
+   The sixth is built. The project's benches give these schematic figures (``signoff sim``, except the chain
+   at fast_hot, where the bench ran out of its 10 minutes and the same deck was run in ngspice outside
+   signoff with the fast_hot models):
+
+   ============================== ========== ========== ==========
+   Figure                         tt         slow_cold  fast_hot
+   ============================== ========== ========== ==========
+   chain, phi_vpp_min_v           0.769      0.778      0.803
+   chain, vpump_min_v             1.225      1.295      1.080
+   chain, t_stop_us               14.1       14.3       31.6
+   chain, v_rail_peak_mv          720        778        739
+   esro at 60 mV, phi_vpp_mv      616        599
+   esro at 60 mV, f_khz           511        490
+   clamp, i_leak_na                                     25.5
+   stress at 200 mV, vpump (V)               1.780
+   stress at 200 mV, native (V)              1.483
+   ============================== ========== ========== ==========
+
+   The ESRO runs 16% above the 440 kHz that sets the coils' resistance, inside the 20% that the board
+   allows. The higher swing costs solver time. A front-end run at tt rejects 18,400 timepoints against 1,800
+   with the old pump, the chain took about 9.7 minutes at tt, and at fast_hot the analysis alone took 588 s.
+
+   The stage capacitors lie outside the plan's 10 to 20 pF, and 12/(f C) is about 6 Mohm. That range was set
+   for a Thevenin source, which does not describe this pump. What counts is the measured load line, with the
+   clamp out and vpump forced (front end, schematic):
+
+   ========== ========== ===================== ===================
+   Corner     vpump (V)  Phase swing (V pk-pk) Pump output (uA)
+   ========== ========== ===================== ===================
+   tt         1.3        0.818                 0.309
+   slow_cold  0.9        0.791                 0.265
+   slow_cold  1.5        0.833                 0.244
+   fast_hot   0.9        0.798                 0.396
+   ========== ========== ===================== ===================
+
+   Note that the ESRO hands the pump about the same power at slow_cold either way (2.5 uW, 0.351 uA at
+   0.585 V with the old pump at 0.9 V), so the higher swing costs output current there. The pump covers
+   the csro at slow_cold (0.22 uA) but not the plan's 0.4 uA load budget. Natives of 48 um raised it to
+   0.298 uA at 0.9 V and pushed the 200 mV swing at fast_hot to 1.63 V, and were not taken.
 
 Cold-start seed
    The first coldstart deck ran .noise with the generator as input, which has no AC value, so ngspice made no
