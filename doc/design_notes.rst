@@ -113,17 +113,16 @@ Loaded phase swing
       0.809 V at fast_hot, vpump 1.32, 1.40 and 1.10 V, ESRO at 486, 470 and 500 kHz. With 4 Mohm at 200
       mV the swing is 1.37 V at tt and 1.52 V at fast_hot, and the diodes' reverse voltage at most 1.38 V.
 
-   The sixth is built. The project's benches give these schematic figures (``signoff sim``, except the chain
-   at fast_hot, where the bench ran out of its 10 minutes and the same deck was run in ngspice outside
-   signoff with the fast_hot models):
+   The sixth is built. The project's benches give these schematic figures (``signoff sim``, one bench and
+   corner a run):
 
    ============================== ========== ========== ==========
    Figure                         tt         slow_cold  fast_hot
    ============================== ========== ========== ==========
-   chain, phi_vpp_min_v           0.769      0.778      0.803
-   chain, vpump_min_v             1.225      1.295      1.080
-   chain, t_stop_us               14.1       14.3       31.6
-   chain, v_rail_peak_mv          720        778        739
+   chain, phi_vpp_min_v           0.769      0.778      0.750
+   chain, vpump_min_v             1.225      1.295      1.021
+   chain, t_stop_us               14.1       14.3       28.9
+   chain, v_rail_peak_mv          720        778        753
    esro at 60 mV, phi_vpp_mv      616        599
    esro at 60 mV, f_khz           511        490
    clamp, i_leak_na                                     25.5
@@ -133,7 +132,11 @@ Loaded phase swing
 
    The ESRO runs 16% above the 440 kHz that sets the coils' resistance, inside the 20% that the board
    allows. The higher swing costs solver time. A front-end run at tt rejects 18,400 timepoints against 1,800
-   with the old pump, the chain took about 9.7 minutes at tt, and at fast_hot the analysis alone took 588 s.
+   with the old pump, and the chain now takes 9.4 to 9.7 minutes, against the bench's 10. Two chain runs at
+   tt and one at fast_hot ran out of that time while the machine was loaded. The same chain deck at
+   fast_hot, run in ngspice outside signoff with the same models, gave 0.803 V, vpump 1.08 V, 31.6 us and
+   739 mV after 588 s of analysis, so the smallest swing after the release moves by about 50 mV with the
+   solver's path.
 
    The stage capacitors lie outside the plan's 10 to 20 pF, and 12/(f C) is about 6 Mohm. That range was set
    for a Thevenin source, which does not describe this pump. What counts is the measured load line, with the
