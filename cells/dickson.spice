@@ -6,36 +6,36 @@
 * well junctions conduct only in the diode's own forward direction. The junction diodes are
 * left out: the kit's pw2dn model steps from nothing to 0.37 mA between 0.6 and 0.7 V and
 * stalled the transient, and in forward bias the MOS diode conducts first.
-xd1 vin vin stage1 vin sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um keeps the 13 drops near 0.4 V at 1 uA
-xd2 stage1 stage1 stage2 stage1 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xd3 stage2 stage2 stage3 stage2 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xd4 stage3 stage3 stage4 stage3 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xd5 stage4 stage4 stage5 stage4 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xd6 stage5 stage5 stage6 stage5 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xd7 stage6 stage6 stage7 stage6 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xd8 stage7 stage7 stage8 stage7 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xd9 stage8 stage8 stage9 stage8 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xd10 stage9 stage9 stage10 stage9 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xd11 stage10 stage10 stage11 stage10 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xd12 stage11 stage11 stage12 stage11 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xd13 stage12 stage12 vpump stage12 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xd1 vin vin stage1 vin sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ narrow and long, so the pump clamps the phases higher and loads the ESRO less
+xd2 stage1 stage1 stage2 stage1 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd3 stage2 stage2 stage3 stage2 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd4 stage3 stage3 stage4 stage3 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd5 stage4 stage4 stage5 stage4 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd6 stage5 stage5 stage6 stage5 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd7 stage6 stage6 stage7 stage6 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd8 stage7 stage7 stage8 stage7 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd9 stage8 stage8 stage9 stage8 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd10 stage9 stage9 stage10 stage9 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd11 stage10 stage10 stage11 stage10 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd12 stage11 stage11 stage12 stage11 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd13 stage12 stage12 vpump stage12 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * stage capacitors
 * The bottom plate faces the phase line, so its parasitic only retunes the ESRO tank.
-* Magic's MIM generator stops at 30 x 30 um, so each 89.5 x 89.5 um capacitor is drawn as
-* 9 units and the 100 x 100 um output capacitor as 16.
-xc1 stage1 phi sky130_fd_pr__cap_mim_m3_1 w=29.83 l=29.83 m=9 $ 16 pF keeps 12/(C f) under 2 Mohm near 390 kHz
-xc2 stage2 phib sky130_fd_pr__cap_mim_m3_1 w=29.83 l=29.83 m=9
-xc3 stage3 phi sky130_fd_pr__cap_mim_m3_1 w=29.83 l=29.83 m=9
-xc4 stage4 phib sky130_fd_pr__cap_mim_m3_1 w=29.83 l=29.83 m=9
-xc5 stage5 phi sky130_fd_pr__cap_mim_m3_1 w=29.83 l=29.83 m=9
-xc6 stage6 phib sky130_fd_pr__cap_mim_m3_1 w=29.83 l=29.83 m=9
-xc7 stage7 phi sky130_fd_pr__cap_mim_m3_1 w=29.83 l=29.83 m=9
-xc8 stage8 phib sky130_fd_pr__cap_mim_m3_1 w=29.83 l=29.83 m=9
-xc9 stage9 phi sky130_fd_pr__cap_mim_m3_1 w=29.83 l=29.83 m=9
-xc10 stage10 phib sky130_fd_pr__cap_mim_m3_1 w=29.83 l=29.83 m=9
-xc11 stage11 phi sky130_fd_pr__cap_mim_m3_1 w=29.83 l=29.83 m=9
-xc12 stage12 phib sky130_fd_pr__cap_mim_m3_1 w=29.83 l=29.83 m=9
+* Magic's MIM generator stops at 30 x 30 um, so each 4 pF stage capacitor (44.6 um square) is
+* drawn as 4 units and the 100 x 100 um output capacitor as 16.
+xc1 stage1 phi sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 m=4 $ 4 pF, kept small because each stage's droop I/(f C) lifts the phase swing
+xc2 stage2 phib sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 m=4
+xc3 stage3 phi sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 m=4
+xc4 stage4 phib sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 m=4
+xc5 stage5 phi sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 m=4
+xc6 stage6 phib sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 m=4
+xc7 stage7 phi sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 m=4
+xc8 stage8 phib sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 m=4
+xc9 stage9 phi sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 m=4
+xc10 stage10 phib sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 m=4
+xc11 stage11 phi sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 m=4
+xc12 stage12 phib sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 m=4
 
 * output capacitor
 xcout vpump vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=16 $ 20 pF, about 35 mV ripple at 0.3 uA

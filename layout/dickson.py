@@ -10,12 +10,12 @@ from common import cuts, label, mim_array, rect, stack, tap_ring, write  # noqa:
 
 # pump diodes
 STAGES = 12
-DIODE_W = 4.0
-DIODE_L = 0.35
+DIODE_W = 0.42
+DIODE_L = 2.0
 
-# stage MIMs, 3 x 3 units of 29.83 um make the schematic's 89.5 x 89.5 um
-STAGE_UNIT = 29.83
-STAGE_SIDE = 3
+# stage MIMs, 2 x 2 units of 22.3 um make 4 pF
+STAGE_UNIT = 22.3
+STAGE_SIDE = 2
 
 # output MIM, 4 x 4 units of 25 um make 100 x 100 um
 OUTPUT_UNIT = 25.0
@@ -73,7 +73,7 @@ def diode(cell, x, y, width, length, body):
     source (body "source"), and the n-well ring always at the source (cathode).
     Returns the anode and cathode pads on metal 1, as boxes outside the ring.
     """
-    inner_w, inner_h = 4.1, width + 3.1
+    inner_w, inner_h = 3.75 + length, width + 3.1
     x0, y0 = x - inner_w / 2, y - inner_h / 2
     dy = y0 + 1.3
 
