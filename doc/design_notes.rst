@@ -123,15 +123,17 @@ Loaded phase swing
    chain, vpump_min_v             1.225      1.295      1.021
    chain, t_stop_us               14.1       14.3       28.9
    chain, v_rail_peak_mv          720        778        753
-   esro at 60 mV, phi_vpp_mv      616        599
-   esro at 60 mV, f_khz           511        490
+   esro at 60 mV, phi_vpp_mv      616        599        593
+   esro at 60 mV, f_khz           511        490        531
    clamp, i_leak_na                                     25.5
-   stress at 200 mV, vpump (V)               1.780
-   stress at 200 mV, native (V)              1.483
+   stress at 200 mV, vpump (V)               1.780      1.357
+   stress at 200 mV, native (V)              1.483      1.388
+   stress at 200 mV, 1.8 V (V)               2.184      1.564
    ============================== ========== ========== ==========
 
-   The ESRO runs 16% above the 440 kHz that sets the coils' resistance, inside the 20% that the board
-   allows. The higher swing costs solver time. A front-end run at tt rejects 18,400 timepoints against 1,800
+   The worst 1.8 V device at slow_cold is still the starter's first ring PMOS (Ring node undershoot). At tt
+   the ESRO runs 16% above the 440 kHz that sets the coils' resistance, inside the 20% that the board
+   allows, and 21% above it at fast_hot. The higher swing costs solver time. A front-end run at tt rejects 18,400 timepoints against 1,800
    with the old pump, and the chain now takes 9.4 to 9.7 minutes, against the bench's 10. Two chain runs at
    tt and one at fast_hot ran out of that time while the machine was loaded. The same chain deck at
    fast_hot, run in ngspice outside signoff with the same models, gave 0.803 V, vpump 1.08 V, 31.6 us and
