@@ -134,10 +134,10 @@ Loaded phase swing
    The worst 1.8 V device at slow_cold is still the starter's first ring PMOS (Ring node undershoot). At tt
    the ESRO runs 16% above the 440 kHz that sets the coils' resistance, inside the 20% that the board allows,
    and 21% above it at fast_hot. The higher swing costs solver time. A front-end run at tt rejects 18,400
-   timepoints against 1,800 with the old pump, and the chain now takes 9.4 to 9.7 minutes, against the bench's
-   10. Two chain runs at tt and one at fast_hot ran out of that time while the machine was loaded. The same
-   chain deck at fast_hot, run in ngspice outside signoff with the same models, gave 0.803 V, vpump 1.08 V,
-   31.6 us and 739 mV after 588 s of analysis, so the smallest swing after the release moves by about 50 mV
+   timepoints against 1,800 with the old pump, and the chain now takes 9.4 to 9.7 minutes, within the bench's
+   10 minutes. Two chain runs at tt and one at fast_hot ran out of that time while the machine was loaded. The
+   same chain deck at fast_hot, run in ngspice outside signoff with the same models, gave 0.803 V, vpump 1.08
+   V, 31.6 us and 739 mV after 588 s of analysis, so the smallest swing after the release moves by about 50 mV
    with the solver's path.
 
    The stage capacitors lie outside the plan's 10 to 20 pF, and 12/(f C) is about 6 Mohm. That range was set
