@@ -208,6 +208,37 @@ def packets(t, current, gate, level):
     return found
 
 
+def ring_figures(t, gate, current, end, periods=10, fraction=0.5):
+    """Mean gate on-time, ring frequency and mean current over the last whole periods before end.
+
+    A period runs from one gate rise to the next, and the gate counts as high above fraction of
+    its largest value before end.
+    """
+    t, gate = _checked(t, gate)
+    t, current = _checked(t, current)
+    before = t <= end
+    if not before.any():
+        raise MeasureError("the window ends before the run starts")
+    level = fraction * float(gate[before].max())
+    if level <= 0:
+        raise MeasureError("the gate never rose")
+    rises = crossings(t, gate, level, "rise")
+    rises = rises[rises <= end]
+    if rises.size < periods + 1:
+        raise MeasureError(f"only {max(rises.size - 1, 0)} gate periods before the end, {periods} needed")
+    rises = rises[-periods - 1:]
+    falls = crossings(t, gate, level, "fall")
+    widths = []
+    for start, next_start in zip(rises[:-1], rises[1:]):
+        inside = falls[(falls > start) & (falls < next_start)]
+        if not inside.size:
+            raise MeasureError(f"the gate pulse at {start * 1e6:.4g} us does not end within its period")
+        widths.append(inside[0] - start)
+    span = rises[-1] - rises[0]
+    return {"on_time": float(np.mean(widths)), "frequency": periods / span,
+            "current": average(t, current, rises[0], rises[-1]), "start": float(rises[0]), "end": float(rises[-1])}
+
+
 def average(t, current, start, stop):
     """Mean of current from start to stop."""
     t, current = _checked(t, current)

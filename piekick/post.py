@@ -218,6 +218,25 @@ def stress(where):
     emit("vnative_max_v", worst["native"][0])
 
 
+def csro_startup(where):
+    for run in ("fast", "slow"):
+        waves = measure.read_table(where / f"startup_{run}.txt")
+        t, gate, stop = waves["time"], waves["v(gate)"], waves["v(stop)"]
+        asserted = measure.crossings(t, stop, 0.5 * stop.max(), "rise")
+        if asserted.size != 1:
+            raise MeasureError(f"{run}: stop must rise exactly once, rose {asserted.size} times")
+        running = measure.ring_figures(t, gate, waves["i_supply"], float(asserted[0]))
+        emit(f"t_on_{run}_us", 1e6 * running["on_time"])
+        emit(f"f_ring_{run}_khz", 1e-3 * running["frequency"])
+        emit(f"i_supply_{run}_ua", 1e6 * running["current"])
+        emit(f"vpump_{run}_v", float(np.mean(waves["v(vpump)"][(t >= running["start"]) & (t <= running["end"])])))
+        stopped = t >= asserted[0]
+        edges = measure.crossings(t, gate, GATE_LEVEL * gate.max(), "both")
+        if edges.size and edges[-1] > asserted[0] + 1 / running["frequency"]:
+            raise MeasureError(f"{run}: the gate still switches one ring period after stop")
+        emit(f"r1_min_{run}_v", float(waves["v(xcsro.r1)"][stopped].min()))
+
+
 def monitor(where):
     waves = measure.read_table(where / "monitor.txt")
     t, rail, stop = waves["time"], waves["v(rail)"], waves["v(stop)"]
@@ -230,7 +249,7 @@ def monitor(where):
 
 
 BENCHES = {"esro": esro, "chain": chain, "coldstart": coldstart, "aux": aux, "starter": starter, "stress": stress,
-           "monitor": monitor}
+           "monitor": monitor, "csro_startup": csro_startup}
 
 
 def main(argv=None):

@@ -305,3 +305,45 @@ def test_trips_skip_a_stop_that_rises_with_a_low_rail():
     early[(rail > 0.3) & (rail < 0.35) & (t < 1e-3)] = 0.4
     assert measure.trips(t, rail, early) == pytest.approx(measure.trips(t, rail, stop))
     assert np.interp(measure.trips(t, rail, stop)[0], t, rail) == pytest.approx(0.68, abs=2e-3)
+
+
+# ring figures
+
+def ring_waves(period=10e-6, width=4e-6, periods=20, current=0.3e-6):
+    t = np.linspace(0, periods * period, periods * 2000 + 1)
+    phase = np.mod(t, period)
+    gate = np.where((phase > 1e-6) & (phase <= 1e-6 + width), 1.1, 0.0)
+    supply = np.where(gate > 0, 2 * current, 0.5 * current)
+    return t, gate, supply
+
+
+def test_ring_figures_of_a_known_pulse_train():
+    t, gate, supply = ring_waves(period=10e-6, width=4e-6)
+    found = measure.ring_figures(t, gate, supply, end=190e-6)
+    assert found["on_time"] == pytest.approx(4e-6, rel=0.01)
+    assert found["frequency"] == pytest.approx(100e3, rel=0.01)
+    assert found["current"] == pytest.approx(0.3e-6 * (2 * 0.4 + 0.5 * 0.6), rel=0.01)
+
+
+def test_ring_figures_keep_width_and_gap_apart():
+    t, gate, supply = ring_waves(period=10e-6, width=7e-6)
+    found = measure.ring_figures(t, gate, supply, end=190e-6)
+    assert found["on_time"] == pytest.approx(7e-6, rel=0.01)
+    assert found["frequency"] == pytest.approx(100e3, rel=0.01)
+
+
+def test_ring_figures_look_only_before_the_end():
+    t, gate, supply = ring_waves(period=10e-6, width=4e-6)
+    gate = np.where(t > 150e-6, 0.0, gate)
+    found = measure.ring_figures(t, gate, supply, end=150e-6)
+    assert found["end"] <= 150e-6
+    with pytest.raises(MeasureError):
+        measure.ring_figures(t, gate, supply, end=50e-6)
+
+
+def test_ring_figures_refuse_a_dead_gate():
+    t, gate, supply = ring_waves()
+    with pytest.raises(MeasureError):
+        measure.ring_figures(t, np.zeros_like(t), supply, end=t[-1])
+    with pytest.raises(MeasureError):
+        measure.ring_figures(t, gate[:-1], supply, end=t[-1])

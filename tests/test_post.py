@@ -156,3 +156,40 @@ def test_sim_figures_reads_one_run_line():
     assert post.sim_figures(text, "esro") == {"c2_pf": 45.9, "f_khz": 450.9, "phi_vpp_mv": 146.0}
     assert post.sim_figures("chain slow_cold: the post of bench chain exited with 1: error: chain", "chain") == {}
     assert post.sim_figures("", "chain") == {}
+
+
+# starter start-up bench
+
+def startup_folder(tmp_path, stop_works=True, missing=None):
+    t = np.linspace(0, 200e-6, 40001)
+    phase = np.mod(t, 10e-6)
+    gate = np.where((phase > 1e-6) & (phase <= 5.5e-6), 1.1, 0.0)
+    stop = np.where(t > 150e-6, 0.76, 0.0)
+    if stop_works:
+        gate = np.where(t > 151e-6, 0.0, gate)
+    columns = {"time": t, "v(gate)": gate, "v(vpump)": np.full_like(t, 1.1), "v(stop)": stop,
+               "v(xcsro.r1)": np.where(t > 150e-6, 1.1, -0.01), "i_supply": np.full_like(t, 0.2e-6)}
+    names = [name for name in columns if name != missing]
+    rows = np.column_stack([columns[name] for name in names])
+    text = " ".join(names) + "\n" + "\n".join(" ".join(f"{value:.9g}" for value in row) for row in rows)
+    for run in ("fast", "slow"):
+        (tmp_path / f"startup_{run}.txt").write_text(text)
+    return tmp_path
+
+
+def test_csro_startup_figures(tmp_path, capsys):
+    post.csro_startup(startup_folder(tmp_path))
+    printed = dict(re.findall(r"(?m)^(\w+) = (\S+)$", capsys.readouterr().out))
+    assert float(printed["t_on_slow_us"]) == pytest.approx(4.5, abs=0.05)
+    assert float(printed["f_ring_slow_khz"]) == pytest.approx(100, rel=0.01)
+    assert float(printed["i_supply_fast_ua"]) == pytest.approx(0.2, rel=0.01)
+
+
+def test_csro_startup_refuses_a_ring_that_does_not_stop(tmp_path):
+    with pytest.raises(MeasureError, match="after stop"):
+        post.csro_startup(startup_folder(tmp_path, stop_works=False))
+
+
+def test_csro_startup_refuses_a_missing_column(tmp_path):
+    with pytest.raises(KeyError):
+        post.csro_startup(startup_folder(tmp_path, missing="i_supply"))
