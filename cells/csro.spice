@@ -19,7 +19,7 @@ xmm nb pb vpump vpump sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.5
 xmb nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nmos master, long for matching
 
 * bias start-up
-* The loop can also rest with no current. Until ok rises, okn draws current out of pb.
+* Until ok rises, okn draws current out of pb, so the start does not rest on the leakage of xm2.
 xsu pb okn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, off once the copy lifts ok
 
 * ring

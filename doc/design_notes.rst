@@ -92,36 +92,152 @@ Cold-start seed
 Starter
 -------
 
+The starter's bias is a Vgs/R loop. xm1 holds vr at its own gate-source voltage, a native follower (xm2)
+puts vr across xrb, and xmpb mirrors vr/R back into xm1 and into every other copy. During each pulse the
+timing node x charges from one copy, and a detector (xnd) ends the pulse once x passes a little above vr,
+so the width follows xrb times xcx rather than Vgs or vpump. In a DC sweep of the cell alone the bias gives 20.0, 19.8
+and 19.3 nA (current of the kit resistor) at tt, slow_cold and fast_hot, flat within 3% from 0.7 V of vpump
+at tt and 0.9 V at slow_cold up to 1.9 V. The ring is starved from the same current. In the starter run at
+tt (schematic) the running starter draws 0.21 uA from vpump, and the stopped unit 72 nA from the rail.
+
+The csro_startup bench runs the cell loaded by the auxiliary stage, the board's L_aux and the hold
+capacitor (rail held at 760 mV through 1 kohm), with vpump ramped through 1 Mohm onto 20 pF in 10 us and
+in 1 ms. Both ramps start the bias and the ring, and give the same figures within 3%. The figures once
+running, from the slow ramp (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - On-time (us)
+     - Ring (kHz)
+     - Supply current (uA)
+     - vpump (V)
+   * - tt
+     - 4.58
+     - 135.9
+     - 0.186
+     - 1.21
+   * - slow_cold
+     - 6.48
+     - 110.4
+     - 0.160
+     - 1.24
+   * - fast_hot
+     - 3.04
+     - 171.4
+     - 0.261
+     - 1.13
+
 Gate high at low vpump
    While vpump rose from 0.35 to 0.85 V the gate sat high for 64 us. Below about 0.6 V the svt PMOS logic lost
-   to the NMOS in subthreshold, so the NAND read low. A start-up hold (a bias copy against 52 Mohm, an
-   inverter with an lvt pull-up, and lvt pull-downs on the ring and the driver) keeps the ring and the gate
-   low until vpump reaches about 0.7 V.
+   to the NMOS in subthreshold, so the NAND read low. A start-up hold (a copy of the bias current against
+   52 Mohm, an inverter with an lvt pull-up, and lvt pull-downs on the ring and the driver) keeps the ring and
+   the gate low until the bias runs. The same hold signal starts the bias. The native follower already
+   conducts at zero gate-source voltage, and while okn is high xsu also draws current out of pb, so the
+   start does not rest on leakage. A run without xsu was not made.
 
 One-shot spread
-   At 1.0 V the on-time runs from 8.0 us at slow_cold to 2.3 us at fast_hot on the starter's development
-   bench, because the bias Vgs, the resistor corner and drift, the MIM corner and the detector threshold all
-   move the same way. The ring falls to 82 kHz at slow_cold, the packet reaches 0.48 nC at slow_cold and
-   200 mV, and the peak current drops to 0.61 mA at fast_hot. No resizing closed both ends. A timing
-   reference with the opposite temperature coefficient is needed, and the corner rows that follow from it
-   stay open.
+   The first one-shot charged x from (vpump - Vgs)/R up to one Vgs, so its width C Vgs R / (vpump - Vgs)
+   followed Vgs twice and vpump once. It ran from 8.0 us at slow_cold to 2.3 us at fast_hot at 1.0 V, and
+   aux_current fell to 8.96 uA at fast_hot. With the Vgs/R bias the width follows xrb times xcx, but an RC
+   width still spreads about 2 to 1 over the corners, because res_xhigh_po moves by 15% with its corner, the
+   MIM by 11%, and the drift put back by hand takes another 11% off at 70 C. The detector is 16 times weaker
+   than xm1 and trips about 0.1 V above vr, which is a larger share of vr where vr is low (0.27 V at fast_hot
+   against 0.37 V at slow_cold). On the csro_startup bench the width at slow_cold with vpump at 2.0 V is now
+   1.84 times the width at fast_hot and 100 mV (5.6 us against 3.0 us), against about 1.96 with a detector
+   equal to xm1 (scaled to the same xcx).
+
+   That still leaves a narrow window. The packet that crosses the trip at slow_cold and 200 mV sets the upper
+   end through lx, and aux_current at fast_hot the lower end. xcx (200 fF) is set between them:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run (schematic)
+        - tt
+        - slow_cold
+        - fast_hot
+      * - aux: i_rail_ua
+        - 19.7
+        - 27.2
+        - 14.5
+      * - aux: q_packet_nc
+        - 0.159
+        - 0.257
+        - 0.086
+      * - aux: i_peak_ma
+        - 1.07
+        - 1.39
+        - 0.77
+      * - aux: ring_khz
+        - 124
+        - 106
+        - 169
+      * - stress at 200 mV: v1v8_max_v
+        - 1.66
+        - 1.92
+        - not run
+      * - stress at 200 mV: i_packet_peak_warm_ma
+        - 2.12
+        - 2.70
+        - not run
+
+   The plan's 1.0 mA peak at 100 mV is missed at fast_hot (0.77 mA), and no fixed width could meet it together
+   with the 0.45 nC packet at 200 mV, even at one corner. A fixed width doubles the peak current when the input
+   doubles, and the charge into the rail goes with its square. Scaled from the aux run at tt (1.07 mA and
+   0.159 nC into 760 mV), a pulse that gives 1.0 mA at 100 mV carries about 0.6 nC at 200 mV. Ending the pulse
+   at a peak inductor current would meet both, but it needs lx at the starter, which is not one of its ports.
 
 Wide first packets
-   The first pulses after the hold releases are 8 to 10 us wide, because the one-shot's delay is starved from
-   a vpump of only 0.75 V. In the coldstart run at tt the first packet lifts the rail by 0.46 V, and in the
-   stress run at 200 mV by 1.09 V, above the 0.45 nC budget of the plan. The rail (1.09 V) and lx (1.54 V)
-   still stay under their limits at tt.
+   The first pulses after the hold releases were 8 to 10 us wide, because the first one-shot was starved
+   from a vpump of only 0.75 V. The width no longer follows vpump. In the stress run at slow_cold and 200 mV
+   (schematic) the first packet after the cold step is 6.1 us wide at a vpump of 0.89 V, against 5.8 us for
+   the packets with vpump at 1.7 V. The 0.45 nC budget is still missed at 200 mV, for the reason given under
+   One-shot spread.
 
 Ring node undershoot
-   In the stress run the ring node r1 swings to -0.28 V (tt) and -0.32 V (slow_cold) when stop pulls r3 low,
-   which puts 1.94 V (tt, vpump 1.57 V) and 2.13 V (slow_cold, vpump 1.82 V) across the first ring PMOS. A
-   weaker stop pull-down (0.42/2 um in place of 1/0.5 um) only moved the undershoot to -0.25 V in a
-   development run at slow_cold. The stage-1 gate capacitances cannot explain a kick of that size, so the
-   cause is still open, and stress_1v8 stays unmet at slow_cold.
+   In the stress run, r1 swung to -0.28 V (tt) and -0.32 V (slow_cold) when stop pulled r3 low, which put 1.94 V
+   and 2.13 V across the first ring PMOS. We reproduced it on the csro_startup bench at slow_cold with vpump at
+   1.84 V, stop rising in 5 ns while r3 was high and r1 low, with the drain current of xn1 saved. The stop
+   device (1/0.5 um, 2.96 uA) took r3 from 1.83 V to 0.1 V in 20 ns. xn1 (1 x 2 um, strongly on, about 21 fC
+   of inversion charge) coupled its source node n1 down to -0.20 V, then conducted up to 0.59 uA from r1
+   into n1 while its gate was still above threshold. r1 reached -0.28 V, 2.12 V below vpump. So the cause is
+   the channel charge of xn1 released by a fast gate edge into the weakly held n1 and r1.
+
+   Stop now pulls r3 down through a starved device (xnss, twice the bias) with the switch below it, so r3
+   falls at about the pace of a ring edge. On the same bench r1 stays above -0.06 V at every corner, and in
+   the stress run at slow_cold and 200 mV (schematic) above -0.04 V. The first ring PMOS then sees at most
+   1.81 V there.
 
 First packets at slow_cold
-   At slow_cold and 200 mV the first packet after the start-up hold peaks at 3.3 mA, lifts the rail from 0 to
-   1.51 V and takes lx to 2.0 V, over the 1.95 V limit.
+   At slow_cold and 200 mV the first packet after the start-up hold peaked at 3.3 mA, lifted the rail from 0
+   to 1.51 V and took lx to 2.0 V. In the stress run with the present starter (schematic) it peaks at 2.51 mA,
+   lifts the rail from 0 to 1.08 V and takes lx to 1.56 V. The worst packet is now the one that crosses the
+   trip from a rail held at 600 mV: 2.70 mA, rail to 1.43 V and lx to 1.92 V, 34 mV under the limit.
+
+Hold inverter crowbar
+   With the hold copy xpok at 1:1 of the new bias, ok sat at 0.64 V at fast_hot, too low to turn off the lvt
+   pull-up of the hold inverter. That device drew 179 nA, and the starter 0.42 uA on the csro_startup bench.
+   xpok is now twice the bias, so ok sits near vpump, and the starter draws 0.26 uA there.
+
+Stop limiter order
+   The first starved stop put the switch on r3 and the limiter below it. The node between them sat at 0 V and
+   took its charge from r3 as soon as the switch closed, so r3 still fell in 100 ns and r1 reached -0.13 V at
+   tt on the csro_startup bench. The limiter is now on r3 and the switch below it.
+
+Ring clipping the pulse
+   With the ring still on the old (vpump - Vgs)/R bias, the ring at fast_hot ran at 201 kHz on the
+   csro_startup bench, and r3 fell before the one-shot ended (on-time 3.5 us against 3.8 us). The ring now runs
+   on the Vgs/R current, and the two fast edges of its low phase (xp1s, xn2s) carry four times the bias, so
+   r3 is high for about 85% of each period.
+
+Detector charge into dn
+   Once x charged on to vpump after the trip, xnd was fully on at the reset and its channel charge pushed dn
+   to below ground, which put 2.09 V across xpg2 in the stress run at slow_cold and 200 mV. x now charges only
+   while the pulse is on (the switch is driven by gn) and rests just above the trip. With a 1 x 4 um detector
+   its gate still coupled dn down to -0.19 V at the reset, because the device sat in triode with dn near
+   0 V, and xpg2 saw 1.97 V. The detector is now 0.42 x 1.68 um, and dn stays above 0 V.
 
 Benches
 -------
