@@ -149,7 +149,9 @@ One-shot spread
    equal to xm1 (scaled to the same xcx).
 
    That still leaves a narrow window. The packet that crosses the trip at slow_cold and 200 mV sets the upper
-   end through lx, and aux_current at fast_hot the lower end. xcx (200 fF) is set between them:
+   end through lx, and aux_current at fast_hot the lower end. In the stress runs at slow_cold and 200 mV
+   (schematic) lx reached 2.03 V with xcx at 280 fF and a detector equal to xm1, and 1.97 V with 210 fF and
+   the weak detector. xcx is now 200 fF:
 
    .. list-table::
       :header-rows: 1
