@@ -98,7 +98,8 @@ timing node x charges from one copy, and a detector (xnd) ends the pulse once x 
 so the width follows xrb times xcx rather than Vgs or vpump. In a DC sweep of the cell alone the bias gives 20.0, 19.8
 and 19.3 nA (current of the kit resistor) at tt, slow_cold and fast_hot, flat within 3% from 0.7 V of vpump
 at tt and 0.9 V at slow_cold up to 1.9 V. The ring is starved from the same current. In the starter run at
-tt (schematic) the running starter draws 0.21 uA from vpump, and the stopped unit 72 nA from the rail.
+tt (schematic) the running starter draws 0.21 uA from vpump, and the stopped unit 72 nA from the rail. In
+the coldstart run at tt (schematic) the rail reaches 871 mV and trips the monitor 0.22 ms after the step.
 
 The csro_startup bench runs the cell loaded by the auxiliary stage, the board's L_aux and the hold
 capacitor (rail held at 760 mV through 1 kohm), with vpump ramped through 1 Mohm onto 20 pF in 10 us and
@@ -179,11 +180,11 @@ One-shot spread
       * - stress at 200 mV: v1v8_max_v
         - 1.66
         - 1.92
-        - not run
+        - 1.42
       * - stress at 200 mV: i_packet_peak_warm_ma
         - 2.12
         - 2.70
-        - not run
+        - 1.52
 
    The plan's 1.0 mA peak at 100 mV is missed at fast_hot (0.77 mA), and no fixed width could meet it together
    with the 0.45 nC packet at 200 mV, even at one corner. A fixed width doubles the peak current when the input
