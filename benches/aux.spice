@@ -20,7 +20,7 @@ vhold rail 0 pwl(0 0 50u 0.76)
 
 .control
 save v(xchip.gate) v(xchip.vpump) i(vchip) i(laux)
-tran 20n 1.2m 0 20n
+tran 50n 0.9m 0 50n
 let i_rail = -i(vchip)
 let i_aux = i(laux)
 set wr_singlescale

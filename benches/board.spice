@@ -1,7 +1,7 @@
 * Piekick board: generator, coils and hold capacitor
 .param l_esro1=470u l_esro2=2.2m l_aux=330u q_coil=20
-* operating frequencies measured at tt (esro bench, 442 kHz at 60 mV; aux bench, 174 kHz at 100 mV)
-.param f_esro=440k f_aux=175k
+* operating frequencies measured at tt on the extracted front end (esro bench, 533 kHz at 60 mV; aux bench, 124 kHz at 100 mV)
+.param f_esro=530k f_aux=125k
 
 * generator, 5 ohm
 vgen gen 0 pwl(0 0 1u {vdd})

@@ -1,7 +1,7 @@
 Whole chain at 100 mV, rail held at 400 mV until the pump settles, then released
 .include $ROOT/cells/piekick.spice
 .include $ROOT/benches/board.spice
-.param t_release=1.1m
+.param t_release=0.6m
 
 xchip vin d1 d2 g1 g2 lx rail 0 piekick
 
@@ -17,7 +17,7 @@ shold hold rail release 0 holdswitch
 
 .control
 save v(g1) v(rail) v(release) v(xchip.vpump) v(xchip.gate) v(xchip.stop)
-tran 20n 1.35m 0 20n
+tran 50n 0.85m 0 50n
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

@@ -17,7 +17,7 @@ let c2 = imag(1/v(g1))/(2*pi*20e6)
 let c2_pf = c2*1e12
 print c2_pf
 save v(g1) v(g2) v(vpump) i(vmeter)
-tran 20n 0.8m 0 20n
+tran 50n 0.8m 0 50n
 let i_in = i(vmeter)
 set wr_singlescale
 set wr_vecnames

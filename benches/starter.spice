@@ -1,7 +1,7 @@
 Starter current, running with the rail held at 400 mV, then stopped at 760 mV
 .include $ROOT/cells/piekick.spice
 .include $ROOT/benches/board.spice
-.param t_switch=1.1m
+.param t_switch=0.6m
 
 xchip vin d1 d2 g1 g2 lx rail_chip 0 piekick
 vchip rail rail_chip 0
@@ -14,7 +14,7 @@ rhold hold rail 1
 
 .control
 save v(xchip.gate) v(hold) i(v.xchip.vsense_pump) i(vchip)
-tran 20n 1.4m 0 20n
+tran 50n 0.9m 0 50n
 let i_pump = i(v.xchip.vsense_pump)
 let i_rail = i(vchip)
 set wr_singlescale

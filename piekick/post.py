@@ -76,8 +76,8 @@ def cycle_heights(t, v, start):
 
 # benches
 
-def esro(where):
-    waves = measure.read_table(where / "esro.txt")
+def esro(where, table="esro.txt", vpump="v(xchip.vpump)"):
+    waves = measure.read_table(where / table)
     text = (where / "run.log").read_text(errors="replace")
     found = re.search(r"(?m)^c2_pf\s*=\s*(\S+)", text)
     if not found:
@@ -89,7 +89,7 @@ def esro(where):
     emit("envelope_pct", 100 * result["envelope_change"])
     emit("f_khz", result["frequency"] / 1e3)
     emit("f0_khz", 1 / (2 * math.pi * math.sqrt(c2 * inductance)) / 1e3)
-    emit("vpump_v", float(waves["v(xchip.vpump)"][-1]))
+    emit("vpump_v", float(waves[vpump][-1]))
     start = waves["time"][-1] - 20 / result["frequency"]
     emit("i_in_ua", 1e6 * measure.average(waves["time"], waves["i_in"], start, waves["time"][-1]))
     if not result["steady"]:
@@ -100,22 +100,7 @@ def esro(where):
 
 def esro_block(where):
     """The drawn ESRO with its coils, loaded by the pump alone."""
-    waves = measure.read_table(where / "esro_block.txt")
-    text = (where / "run.log").read_text(errors="replace")
-    found = re.search(r"(?m)^c2_pf\s*=\s*(\S+)", text)
-    if not found:
-        raise MeasureError("the deck printed no c2_pf")
-    board = deck_parameters((where / "run.sp").read_text(errors="replace"))
-    inductance = board["l_esro1"] + board["l_esro2"]
-    result = measure.swing(waves["time"], waves["v(g1)"], cycles=20)
-    emit("envelope_pct", 100 * result["envelope_change"])
-    emit("f_khz", result["frequency"] / 1e3)
-    emit("f0_khz", 1 / (2 * math.pi * math.sqrt(float(found[1]) * 1e-12 * inductance)) / 1e3)
-    emit("vpump_v", float(waves["v(vpump)"][-1]))
-    if not result["steady"]:
-        raise MeasureError(f"envelope still moves by {100 * result['envelope_change']:.3g}% over the last 40 cycles, "
-                           "so no phi_vpp_mv")
-    emit("phi_vpp_mv", 1e3 * result["vpp"])
+    esro(where, "esro_block.txt", "v(vpump)")
 
 
 def chain(where):

@@ -206,3 +206,39 @@ def test_csro_startup_refuses_a_ring_that_does_not_stop(tmp_path):
 def test_csro_startup_refuses_a_missing_column(tmp_path):
     with pytest.raises(KeyError):
         post.csro_startup(startup_folder(tmp_path, missing="i_supply"))
+
+
+# ESRO figures
+
+def write_esro_run(folder, doublings=0.0, c2_line="c2_pf = 32\n"):
+    """A 500 kHz phase ending at 0.6 V peak to peak after 0.8 ms, the block bench's columns."""
+    t = np.arange(0, 0.8e-3, 20e-9)
+    envelope = 0.3 * 2 ** (doublings * (t - t[-1]) / t[-1])
+    g1 = envelope * np.sin(2 * np.pi * 500e3 * t)
+    rows = np.column_stack([t, g1, -g1, np.full_like(t, 1.2), np.full_like(t, 80e-6)])
+    lines = ["time v(g1) v(g2) v(vpump) i_in"] + [" ".join(f"{value:.9g}" for value in row) for row in rows]
+    (folder / "esro_block.txt").write_text("\n".join(lines) + "\n")
+    (folder / "run.log").write_text(c2_line)
+    (folder / "run.sp").write_text(".param l_esro1=470u l_esro2=2.2m\n")
+
+
+def test_esro_block_known_phase(tmp_path, capsys):
+    write_esro_run(tmp_path)
+    post.esro_block(tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["phi_vpp_mv"]) == pytest.approx(600, rel=0.01)
+    assert float(printed["f_khz"]) == pytest.approx(500, rel=0.01)
+    assert float(printed["f0_khz"]) == pytest.approx(1 / (2 * np.pi * np.sqrt(32e-12 * 2.67e-3)) / 1e3, rel=1e-3)
+    assert float(printed["i_in_ua"]) == pytest.approx(80, rel=1e-3)
+
+
+def test_esro_block_refuses_a_growing_envelope(tmp_path):
+    write_esro_run(tmp_path, doublings=4.0)
+    with pytest.raises(MeasureError):
+        post.esro_block(tmp_path)
+
+
+def test_esro_block_needs_c2(tmp_path):
+    write_esro_run(tmp_path, c2_line="nothing here\n")
+    with pytest.raises(MeasureError):
+        post.esro_block(tmp_path)
