@@ -32,11 +32,11 @@ tables:
 	$(PYTHON) tools/sizing.py --out tables
 
 # full transistor start-up at typical, with its plot
-startup:
+startup: gds
 	$(PYTHON) tools/startup.py --out results/startup
 
 # lowest input at which the loaded ESRO sustains, typical
-esro-threshold:
+esro-threshold: gds
 	$(PYTHON) tools/esro_threshold.py --out results/esro_threshold.csv
 
 # the start-up model's sweeps over input and temperature

@@ -364,6 +364,53 @@ Reading signoff sim output
    check passed on an empty dictionary. Both now read that line through one function,
    ``piekick.post.sim_figures``, which has its own test.
 
+Bench run time
+   With the new pump the chain bench took 9.4 to 9.7 minutes at 20 ns steps against its 10-minute time-out,
+   and the extracted core added about 10%. The front end now settles within 3% by about 0.4 ms at tt and
+   0.5 ms at slow_cold, so the chain and starter benches release their rail holds at 0.6 ms in place of 1.1
+   ms, and the chain, starter, aux and esro benches step at 50 ns at most. The esro bench at tt and 60 mV
+   gave 486.3 mV at 50 ns against 486.9 mV at 20 ns (schematic, the previous pump), 2.9 against 3.5 minutes.
+   The stress bench keeps its 10 ns step (Solver hang and false steps). In the full run with eight benches
+   at once on 8 cores (extracted core) the longest runs took 9.8 minutes (stress), 7.1 (coldstart), 5.6
+   (starter) and 5.3 (chain), so those time-outs are 20, 15, 15 and 15 minutes.
+
+Crossed corners
+---------------
+
+Each block's shortest bench was run once, outside CI, at the crossings of process, temperature and passives
+that the specification's ranges allow: ss at 70 C with resistors and capacitors low, ff at 0 C with both
+high, and sf and fs at 0 and 70 C with both high and with both low. The runs used ``signoff sim`` on a scratch
+configuration with these corners, the esro and dickson extracted and the other cells at schematic level, one
+sample each unless stated. The crossings that need a row of their own are in signoff/crossed.toml.
+
+Rail monitor (monitor bench, as built)
+   ============  ==========  ==========  ========  ==============
+   Crossing      Trip (mV)   Hyst. (mV)  vref      Supply at 760
+   ============  ==========  ==========  ========  ==============
+   ss 70 C low   660         93          395       96 nA
+   ff 0 C high   709         107         423       59 nA
+   sf 0 C high   749         75          443       68 nA
+   sf 0 C low    749         71          443       84 nA
+   sf 70 C high  736         101         441       147 nA
+   sf 70 C low   736         97          441       169 nA
+   fs 0 C high   619         99          366       49 nA
+   fs 0 C low    619         97          366       65 nA
+   fs 70 C high  600         72          374       76 nA
+   fs 70 C low   604         75          374       97 nA
+   ============  ==========  ==========  ========  ==============
+
+   Before the fix (Stop at a low rail at fs, 70 C) the monitor failed outright at fs, 70 C: stop followed
+   the rail from 0.1 V and the bench saw a rising trip at 162 mV, which would stall a chain whose rail rests
+   there. With 16 samples the trip at fs, 70 C, high passives spans 584 to 610 mV, so it misses the 600 mV
+   limit (own row trip_rise_crossed, listed), and at sf, 0 C it spans 735 to 758 mV, 2 mV inside 760 mV.
+
+Clamp (clamp bench, extracted pump)
+   The leakage at 1.0 V is 46.7 nA at sf, 70 C with high resistors, against 25.7 nA at fast_hot and the
+   50 nA limit, so that crossing is kept as own row clamp_leak_crossed. The other crossings leak 1.0 to
+   36.8 nA. At fs, 0 C the clamp sinks only 2.6 uA (low passives) and 4.7 uA (high) at 1.9 V, against 10 uA
+   at slow_cold, because the kit's fs corner slows the lvt NMOS by 27 mV against 19 mV at ss. The stress run
+   below checks that the pump's surplus at 200 mV still stays under 1.9 V there.
+
 Layout
 ------
 

@@ -106,9 +106,12 @@ reason there is none) and the test or run that covers it. No limit of the specif
        resistance is 11% below the simulated one, so the auxiliary current falls by about 11%. At slow_cold and
        200 mV the one-shot is 7% longer and the packet grows by about 14%.
      - serious
-     - Every res_xhigh_po in the cells scales its length by 1 - 2.5e-3 (T - 27), with T the simulation
-       temperature, so every bench carries the drift.
-     - ``test_every_xhigh_po_carries_the_drift`` and every bench at slow_cold and fast_hot.
+     - Every res_xhigh_po string of a schematic cell carries 1 - 2.5e-3 (T - 27) through a source driven by
+       its own current, so every bench carries the drift. The drawn pump's clamp resistor keeps its 27 C value
+       in the extracted runs, which errs on the safe side for both clamp limits (design notes, Clamp resistor
+       drift).
+     - ``test_every_xhigh_po_carries_the_drift`` and every bench at slow_cold and fast_hot; clamp bench with and
+       without the drift at slow_cold and fast_hot.
    * - C2
      - The stress rows pass when the chain does not run at 200 mV, because a dead chain sees no stress.
      - serious
@@ -121,3 +124,45 @@ reason there is none) and the test or run that covers it. No limit of the specif
      - serious
      - The diode stack with a res_xhigh_po pull-down drives the gate of a wide shunt NMOS from vpump to vss.
      - clamp bench (own row clamp_leak, at every corner) and own row clamp_hold on the stress bench's vpump.
+   * - L1
+     - The loaded phase swing stays at 0.53 to 0.61 V against the 0.7 V budget, so the chain bench gives no
+       figure for rail_trip_time and rail_lift. The pump clamps the phases near VD + vpump/12 + I/(f C),
+       with a 0.43 V diode drop and only 60 mV of droop on 16 pF stages.
+     - serious
+     - Stage capacitors of 4 pF and lvt diodes of 0.42/2 um raise the clamped swing (Loaded phase swing,
+       attempts 4 to 6). The plan's 10 to 20 pF stage range no longer applies, because it assumed a Thevenin
+       pump, and the measured load line replaces it.
+     - chain bench at every corner, with its 0.7 V guard unchanged.
+   * - L2
+     - The one-shot's width is C Vgs / ((vpump - Vgs)/R), so it spans 8.0 us at slow_cold to 2.3 us at
+       fast_hot, and aux_current misses at fast_hot while the first packets at 200 mV take lx to 2.0 V.
+     - serious
+     - The starter is biased by a self-biased Vgs/R loop with a start-up device, and the timing capacitor
+       charges from a copy of that current to a detector's threshold, so the width follows R C and not vpump.
+       A fixed width still doubles the peak current at 200 mV, so the plan's 0.45 nC packet and 1.0 mA peak
+       cannot both hold (signoff/pending).
+     - aux and stress benches at every corner; csro_startup bench (own row csro_startup_ring) from vpump
+       ramps of 10 us and 1 ms.
+   * - L3
+     - When stop pulls r3 low in a few nanoseconds, the channel charge of the strongly-on xn1 goes into r1,
+       which swings to -0.32 V and puts 2.13 V across xp1 at slow_cold. Confirmed from the drain current of
+       xn1 on the block bench (0.59 uA into n1, about 21 fC).
+     - serious
+     - The stop pull-down is starved by a copy of the bias current (xnss), so r3 falls slowly and r1 stays
+       at -0.05 V or above.
+     - stress bench at every corner (stress_1v8).
+   * - L4
+     - At fs, 70 C the rail monitor's lvt pull-up holds stop high from a rail of 0.1 to 0.22 V, so a chain
+       whose rail rests there stalls. Its rising trip at that crossing sits 8 mV above the 600 mV limit
+       after the fix, and goes under it with mismatch.
+     - serious
+     - svt pull-up on stop and a balanced first inverter (design notes, Stop at a low rail at fs, 70 C). The
+       trip spread at the sf and fs crossings comes from the native reference and stays open.
+     - signoff/crossed.toml: own rows trip_rise_crossed and hysteresis_crossed (16 samples at fs, 70 C and sf,
+       0 C) and clamp_leak_crossed; crossed-corner runs in the design notes.
+   * - L5
+     - The specification asks for a rail lifted to 600 mV from 0 to 70 C, but only typical was shown from a
+       cold step.
+     - serious
+     - Own row cold_start_corners on the coldstart bench at slow_cold and fast_hot.
+     - coldstart bench, with t_trip_ms printed.

@@ -20,8 +20,9 @@ rail passes its trip point.
        │                                                  └─────────┘
 ```
 
-The whole chain is transistors at schematic level. Nothing is drawn yet, and the start-up model is not
-built yet.
+The whole chain is transistors. The ESRO pair and the Dickson pump with its clamp are drawn (layout/), and
+every chain bench simulates their extracted netlists with the starter, the auxiliary stage and the monitor at
+schematic level. The start-up model is not built yet.
 
 ## Results
 
@@ -81,23 +82,39 @@ the 100 mV step. From 50 mV the starter never runs within the 0.4 ms run, becaus
 
 The specification allows three off-chip inductors. The two-stage ESRO needs four, so Piekick uses five in
 all, and this requirement is unmet (signoff/pending, `three_inductors`). The board is benches/board.spice.
-Its coil resistances are set at the frequencies measured at tt (440 kHz for the ESRO on the esro bench, 175
-kHz for the CSRO on the aux bench).
+Its coil resistances are set at the frequencies measured at tt with the core extracted (530 kHz for the ESRO,
+from 533 kHz on the esro bench at 60 mV, and 125 kHz for the CSRO, from 124 kHz on the aux bench).
 
 ## Blocks
 
-| Cell | Ports | Contents |
-|---|---|---|
-| esro | d1 d2 g1 g2 vss | two nfet_03v3_nvt (32/0.6 um), 30 pF MIM on each gate |
-| dickson | vin phi phib vpump vss | 13 nfet_01v8_lvt diodes in isolated p-wells, 12 x 16 pF MIM, 20 pF output MIM, clamp (three lvt diodes and a res_xhigh_po pull-down driving a shunt NMOS) |
-| csro | vpump stop gate vss | res_xhigh_po bias, starved three-stage ring, one-shot from a bias copy, start-up hold, gate driver |
-| aux | lx gate rail vss | nfet_01v8_lvt switch (160/0.35 um), diode-connected lvt NMOS (200/0.35 um) in a p-well tied to lx |
-| monitor | rail stop vss | native stack reference, res_xhigh_po divider with hysteresis tap, lvt comparator, skewed output inverters |
+| Cell | Ports | Contents | View in the chain |
+|---|---|---|---|
+| esro | d1 d2 g1 g2 vss | two nfet_03v3_nvt (32/0.6 um, 4 fingers each, common centroid with dummies), 30 pF MIM on each gate | extracted |
+| dickson | vin phi phib vpump vss | 13 nfet_01v8_lvt diodes (0.42/2 um) in isolated p-wells, 12 x 4 pF MIM, 20 pF output MIM, clamp (three lvt diodes and a res_xhigh_po pull-down driving a shunt NMOS) | extracted |
+| csro | vpump stop gate vss | self-biased Vgs/R current with start-up, starved three-stage ring, one-shot of width R C from a bias copy, starved stop, start-up hold, gate driver | schematic |
+| aux | lx gate rail vss | nfet_01v8_lvt switch (160/0.35 um), diode-connected lvt NMOS (200/0.35 um) in a p-well tied to lx | schematic |
+| monitor | rail stop vss | native stack reference, res_xhigh_po divider with hysteresis tap, lvt comparator, output inverters with an svt pull-up on stop | schematic |
 
 cells/piekick.spice is the top level (ports vin d1 d2 g1 g2 lx rail vss). It holds two zero-volt ammeters,
-on the csro supply and on the monitor supply. The cells carry junction areas on every MOSFET and a marked
-group of estimated wire capacitances. ngspice drops the temperature coefficient of res_xhigh_po, so every
-resistor string ends in a series element that puts back -2.5e-3/K (doc/design_notes.rst, Resistor drift).
+on the csro supply and on the monitor supply. The schematic cells carry junction areas on every MOSFET and a
+marked group of estimated wire capacitances. ngspice drops the temperature coefficient of res_xhigh_po, so
+every resistor string of a schematic cell carries a source that puts back -2.5e-3/K (doc/design_notes.rst,
+Resistor drift). The schematics of the drawn cells hold devices only, as LVS needs, and the clamp resistor
+keeps its 27 C value in the extracted runs, which errs on the safe side for both clamp limits
+(doc/design_notes.rst, Clamp resistor drift).
+
+## Layout
+
+`make gds` runs the gdstk scripts layout/esro.py and layout/dickson.py (shared helpers in layout/common.py)
+and writes build/gds/. Each capacitor is drawn as equal MIM units of at most 30 um, since Magic's MIM device
+stops there, and the schematics give the units with m. signoff/esro.toml and signoff/dickson.toml (kind
+analog) hold each drawn cell to DRC in KLayout and Magic, LVS in netgen and one row on the block alone, and
+signoff/piekick.toml simulates both cells extracted (capacitance only). `make png` draws the pictures below
+from the GDS.
+
+| ESRO pair | Dickson pump and clamp |
+|---|---|
+| ![esro layout](doc/esro_layout.png) | ![dickson layout](doc/dickson_layout.png) |
 
 Devices were sized from tables swept from the PDK (`make tables`, written to tables/ by tools/sizing.py):
 gm/ID against current density for nfet_01v8_lvt, nfet_01v8, pfet_01v8 and nfet_03v3_nvt, the native's
@@ -110,21 +127,32 @@ Piekick needs the `signoff` command installed on the machine. `signoff run signo
 bench at the corners of the specification and holds each figure to its limit. Its last line is the verdict,
 and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending, which CI prints. The limits are a copy of the locked file signoff/piekick.limits.toml, and
-the project's own rows (the clamp limits of the plan) are in signoff/piekick.toml.
+the project's own rows (clamp limits of the plan, the starter's start-up, the cold start at slow_cold and
+fast_hot) are in signoff/piekick.toml.
+
+| Configuration | Kind | What it holds |
+|---|---|---|
+| signoff/piekick.toml | models | every row of the specification at tt, slow_cold and fast_hot, with esro and dickson extracted; the planted monitor fault |
+| signoff/esro.toml | analog | DRC, LVS and extraction of the ESRO pair, the ESRO loaded by the pump sustaining from 60 mV; the planted layout fault |
+| signoff/dickson.toml | analog | DRC, LVS and extraction of the pump and clamp, the clamp leakage at 1.0 V |
+| signoff/crossed.toml | models | own rows at crossed corners of process, temperature and passives (monitor trip and hysteresis with 16 samples, clamp leakage) |
 
 | Bench | What it runs | Figures |
 |---|---|---|
 | esro | whole chain, differential seed of 20 mV, 0.8 ms | phi_vpp_mv (envelope held within 5% over the last 40 cycles), f_khz beside f0_khz from C2 measured by a small-signal probe, i_in_ua |
-| chain | whole chain, rail held at 400 mV until 1.1 ms, then released | t_stop_us, v_rail_peak_mv, withheld when vpump falls below 0.9 V or the phase swing below 0.7 V |
+| esro_block | ESRO with its coils loaded by the pump alone, 0.8 ms | as esro |
+| chain | whole chain, rail held at 400 mV until 0.6 ms, then released | t_stop_us, v_rail_peak_mv, withheld when vpump falls below 0.9 V or the phase swing below 0.7 V |
 | coldstart | whole chain from rest, 100 mV step, seeded noise on the phases | v_rail_peak_mv, t_trip_ms |
 | aux | chain without the monitor, stop low, rail held at 760 mV | i_rail_ua, q_packet_nc, i_peak_ma |
 | monitor | rail ramped through 10 kohm, 16 mismatch samples at each corner and at 0 and 70 C | trip_rise_mv, hysteresis_mv, vref_mv |
 | starter | whole chain, rail held at 400 mV, then at 760 mV | i_pump_ua, i_rail_na |
+| csro_startup | csro loaded by the auxiliary stage, vpump ramped in 10 us and in 1 ms through 1 Mohm | on-time, ring frequency and supply current after each ramp |
 | stress | whole chain at 200 mV, from a cold step and from the rail held at 600 mV until 0.4 ms | v1v8_max_v, vnative_max_v, packet peaks, rail, lx and vpump peaks, withheld unless the gate pulses, the rail trips, the ring stops and vpump settles |
-| clamp | dickson with vpump forced, phases idle | i_leak_na at 1.0 V |
+| clamp | dickson with vpump forced, phases idle | i_leak_na at 1.0 V, i_sink_1v9_ua |
 
 The Python measurement code is in piekick/measure.py and piekick/post.py, and runs as each bench's post
-script on the waveforms the deck writes into its run folder.
+script on the waveforms the deck writes into its run folder. Each bench's time-out is at least twice its run
+time on an idle 8-core machine here.
 
 ## Running
 
