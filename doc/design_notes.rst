@@ -353,10 +353,12 @@ Warm stress hold
    specification allows.
 
 Planted g1 fault
-   With the pump's phi input tied to vss, the chain at slow_cold still holds vpump at 1.21 V (1.43 V without
-   the fault) and a phase swing of 0.59 V. The pump runs well enough from one phase, so this fault is not
-   caught by its own effect, and the chain bench refuses its figures only for the phase swing, as it does on
-   the design without the fault. The test stays in as a listed miss.
+   With the pump's phi input tied to vss, the chain at slow_cold with the 16 pF pump still held vpump at
+   1.21 V (1.43 V without the fault) and a phase swing of 0.59 V, so the fault was not caught by its own
+   effect and the test stood as a listed miss. With the 4 pF pump (run of ``tests/test_faults.py`` on the
+   extracted core) one phase leaves vpump at 0.71 V, under its 0.9 V budget, and the ring slows to a 154 us
+   period, so the chain bench gives no figure and the test passes. The test now fails, rather than standing
+   as a listed miss, when the chain bench prints nothing at all.
 
 Reading signoff sim output
    The threshold tool and the planted-fault test first looked for lines "esro.name = value", but signoff sim
@@ -410,6 +412,39 @@ Clamp (clamp bench, extracted pump)
    36.8 nA. At fs, 0 C the clamp sinks only 2.6 uA (low passives) and 4.7 uA (high) at 1.9 V, against 10 uA
    at slow_cold, because the kit's fs corner slows the lvt NMOS by 27 mV against 19 mV at ss. The stress run
    below checks that the pump's surplus at 200 mV still stays under 1.9 V there.
+
+Starter (csro_startup bench, slow ramp)
+   ============  ============  ==========  ===============
+   Crossing      On-time (us)  Ring (kHz)  Supply (uA)
+   ============  ============  ==========  ===============
+   ss 70 C low   3.06          163         0.225
+   ff 0 C high   5.56          118         0.160
+   sf 0 C high   6.08          99.7        0.145
+   sf 0 C low    3.59          132         0.193
+   sf 70 C high  5.15          102         0.154
+   sf 70 C low   3.09          143         0.203
+   fs 0 C high   5.48          129         0.172
+   fs 0 C low    3.23          169         0.225
+   fs 70 C high  4.50          152         0.215
+   fs 70 C low   2.68          202         0.271
+   ============  ============  ==========  ===============
+
+   The starter started from both ramps at every crossing, and the fast ramp agrees with the slow one within
+   1%. The slowest ring is 99.7 kHz at sf, 0 C, high passives, above the 90 kHz of the plan. The first runs
+   at ss, 70 C and ff, 0 C hit the bench's 5-minute time-out while eight other simulations shared the
+   machine, and finished in about a minute when run again. The longest on-time (6.08 us at sf, 0 C, high
+   passives) is 1% over slow_cold's, so the stress bench was run there too.
+
+ESRO loaded by the chain (esro bench at 60 mV)
+   The loaded phase swing at 60 mV is 557 to 606 mV over the ten crossings (lowest at fs, 70 C, high
+   passives) and 563 mV at ff, 70 C with high passives, against 564 to 591 mV at the three corners, all far
+   above the 120 mV row. The frequency runs from 498 to 569 kHz.
+
+Stress at 200 mV (stress bench)
+   At sf, 0 C with high passives the packet that crosses the trip takes lx to 1.930 V (slow_cold: 1.902 V),
+   under the 1.95 V row. At fs, 0 C with low passives, where the clamp is weakest, vpump peaks at 1.850 V
+   against the 1.9 V of clamp_hold (slow_cold: 1.781 V), and no 1.8 V device sees more than 1.863 V. Both
+   pass, so neither crossing has a row of its own.
 
 Layout
 ------

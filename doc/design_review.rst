@@ -46,8 +46,8 @@ reason there is none) and the test or run that covers it. No limit of the specif
      - The chain bench holds the rail at 400 mV from a bench source while the real pump settles, then releases
        it, and gives no figure if vpump or the phase swing fall below budget after the release.
      - chain bench, and the test ``test_g1_open_fails_rail_lift`` (the pump's phi tied to vss by a patch
-       applied to a copy). The test is a listed miss: with one phase the pump still holds vpump at 1.21 V at
-       slow_cold, so the fault does not fail rail_lift by itself.
+       applied to a copy). With the 4 pF pump one phase leaves vpump at 0.71 V at slow_cold and the test
+       passes; with the 16 pF pump it was a listed miss.
    * - R6
      - The 60 mV ESRO figure grew from an unset seed of about 0.1 uV and moved with solver tolerances.
      - serious

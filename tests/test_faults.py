@@ -17,6 +17,9 @@ def patched_copy(tmp_path, patch):
     shutil.copytree(ROOT, copy, ignore=shutil.ignore_patterns("build", ".git", "__pycache__", ".pytest_cache", "results"))
     done = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests/faults" / patch)], cwd=copy, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
+    # the chain simulates the drawn cells, so the copy needs its own GDS
+    done = subprocess.run(["make", "gds"], cwd=copy, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
     return copy
 
 
@@ -27,17 +30,21 @@ def sim(copy, bench, corner):
 
 
 @pytest.mark.slow
-@pytest.mark.xfail(strict=False, reason=(
-    "listed miss: with phi tied to vss the pump still holds vpump at 1.21 V at slow_cold (1.43 V without the fault), "
-    "so the chain bench refuses rail_lift only for the phase swing, exactly as it does without the fault"))
 def test_g1_open_fails_rail_lift(tmp_path):
     copy = patched_copy(tmp_path, "g1_open.patch")
     assert "xdickson vin vss g2 vpump vss dickson" in (copy / "cells/piekick.spice").read_text()
     text = sim(copy, "chain", "slow_cold")
-    found = post_module.sim_figures(text, "chain")
     post = (copy / "build/signoff/piekick.sim.chain/spec/chain/slow_cold/post.log")
     printed = dict(re.findall(r"(?m)^(\w+) = ([-+0-9.eE]+)$", post.read_text())) if post.is_file() else {}
-    assert "v_rail_peak_mv" not in found or found["v_rail_peak_mv"] < 600, text
+    # a run that did not happen is a failure, never a listed miss
+    assert "vpump_min_v" in printed and "phi_vpp_min_v" in printed, text
+    found = post_module.sim_figures(text, "chain")
+    refused = re.search(r"rail peak ([-+0-9.eE]+) mV", post.read_text())
+    rail_peak = found.get("v_rail_peak_mv", float(refused[1]) if refused else float("inf"))
+    rail_lift_failed = "v_rail_peak_mv" not in found or found["v_rail_peak_mv"] < 600
     # the fault itself must be what the bench sees: vpump below its budget, or the rail short of 600 mV
-    assert float(printed.get("vpump_min_v", "inf")) < post_module.VPUMP_MIN or \
-        float(printed.get("v_rail_peak_mv", "inf")) < 600, printed
+    by_its_effect = float(printed["vpump_min_v"]) < post_module.VPUMP_MIN or rail_peak < 600
+    if not (rail_lift_failed and by_its_effect):
+        pytest.xfail(f"listed miss: with phi tied to vss the chain at slow_cold holds vpump at {printed['vpump_min_v']} V, "
+                     f"a phase swing of {printed['phi_vpp_min_v']} V and a rail peak of {rail_peak:.4g} mV, "
+                     "so rail_lift does not fail by the fault's own effect")

@@ -50,25 +50,26 @@ Figures from `signoff run signoff/piekick.toml` on the schematic (no block is dr
 | clamp_hold | <= 1.9 V at 200 mV | 1.636 | 1.817 | 1.404 | pass |
 <!-- end of results -->
 
-The whole of CI (`.ci/run` on a clean clone: install, unit tests, `signoff run`) took about 14 minutes of wall
-time on 8 cores, the `signoff run` in it about 9 minutes, and its longest bench run (stress at slow_cold)
-about 7 minutes of one core. The open rows and their reasons are in signoff/pending. In short, the
-chain bench refuses its figures at every corner because the loaded phase swing (0.58 V peak to peak at tt) is
-under the 0.7 V budget of the plan, although vpump stays at 1.09 V or more. Without that refusal the rail
-reaches 730 mV and the ring stops 20 us after the release at tt (726 mV and 19 us at slow_cold, 748 mV and
-30 us at fast_hot). The auxiliary current misses 10 uA at fast_hot, and a ring node of the starter puts 2.19 V across a 1.8 V device at slow_cold.
+The whole of CI (`.ci/run` on a clean clone: install, unit tests, `signoff run` on every configuration) took
+CI_MINUTES minutes of wall time on 8 cores. The open rows and their reasons are in signoff/pending. Every
+row of the specification that has a bench is met at every corner with the core extracted. The chain bench
+prints its figures at every corner now that the 4 pF pump holds the loaded phase swing at 0.71 to 0.74 V
+(doc/design_notes.rst, Loaded phase swing), and the Vgs/R starter keeps the auxiliary current at 13.9 uA or
+more and lx under 1.95 V at 200 mV. The start-up model and its two rows are not built yet. Of the own rows,
+the monitor's rising trip at the fs, 70 C crossing misses 600 mV with mismatch (584 mV worst of 16 samples).
 
 The esro bench prints the simulated frequency beside f0 = 1/(2 pi sqrt(C2 L1 (K+1))), with C2 taken from a
-small-signal probe on g1 at the operating point. At 60 mV the simulation gives 441.6 kHz against 454.7 kHz
-at tt, 430.0 against 438.4 kHz at slow_cold and 452.4 against 472.2 kHz at fast_hot, so the formula is 2 to
-4% high. The start condition of the reference (Sinha and Schneider, Section 4, condition 10), with the
-native's gms/gmd from tables/native_gms_gmd.csv at the ESRO's 0.6 um length, a slope factor of 1.3 and Q of
-20, is first met at 20 mV on the table's 10 mV grid at tt. In results/esro_threshold.csv (`make esro-threshold`,
-esro bench at tt, schematic) the loaded ESRO holds a steady 146 mV peak to peak at 20 mV, and at 15 mV it gives
-no steady oscillation within the 0.8 ms run, so the simulated threshold lies between 15 and 20 mV.
+small-signal probe on g1 at the operating point. At 60 mV, with the core extracted, the simulation gives
+532 kHz against 544 kHz at tt, 507 against 515 kHz at slow_cold and 555 against 576 kHz at fast_hot, so the
+formula is 2 to 4% high. The start condition of the reference (Sinha and Schneider, Section 4, condition 10),
+with the native's gms/gmd from tables/native_gms_gmd.csv at the ESRO's 0.6 um length, a slope factor of 1.3
+and Q of 20, is first met at 20 mV on the table's 10 mV grid at tt. results/esro_threshold.csv (`make
+esro-threshold`) was made on the schematic with the earlier 16 pF pump and has not been run again: there the
+loaded ESRO held a steady 146 mV peak to peak at 20 mV and gave no steady oscillation at 15 mV.
 
-The cold start at tt (coldstart bench, schematic) lifts the rail to 733 mV and trips the monitor 0.19 ms after
-the 100 mV step. From 50 mV the starter never runs within the 0.4 ms run, because vpump only reaches 0.37 V.
+The cold start (coldstart bench, core extracted) lifts the rail to 771 mV at tt, 913 mV at slow_cold and 722
+mV at fast_hot, and trips the monitor 0.16, 0.22 and 0.13 ms after the 100 mV step. From 50 mV the starter
+never runs within the 0.4 ms run, because vpump only reaches 0.37 V.
 
 ## Off-chip parts
 

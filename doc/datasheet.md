@@ -4,9 +4,10 @@ Piekick starts a harvester chip from a thermoelectric generator of 5 ohm at 60 t
 hold rail past about 680 mV, where a rail monitor stops it. It is built on SKY130 from transistors, five
 off-chip inductors and the hold capacitor.
 
-Every figure below comes from the schematic (transistor netlists with junction areas and estimated wire
-capacitance, simulated in ngspice). None comes from an extracted layout, because no block is drawn yet, and
-none from the start-up model, which is not built yet.
+The ESRO pair and the Dickson pump with its clamp are drawn, and every chain bench simulates their extracted
+netlists (capacitance only). The starter, the auxiliary stage and the monitor are schematic netlists with
+junction areas and estimated wire capacitance. The source column of the table below says which view a figure
+comes from. None comes from the start-up model, which is not built yet.
 
 ## Pins
 
@@ -58,6 +59,6 @@ Figures from `signoff run signoff/piekick.toml` on the schematic (no block is dr
 
 ![cold start at tt](../results/startup/startup.png)
 
-The plot is the coldstart bench at tt from a 100 mV step (`make startup`, schematic). The ESRO starts from the
-seeded noise within a few cycles, vpump passes 0.7 V after about 160 us, the starter then fires two packets,
-and the monitor stops it 0.19 ms after the step with the rail at 733 mV.
+The plot is the coldstart bench at tt from a 100 mV step (`make startup`, esro and dickson extracted). The
+ESRO starts from the seeded noise within a few cycles, vpump passes 0.7 V after about 115 us, the starter then
+fires three packets, and the monitor stops it 0.16 ms after the step with the rail at 863 mV.
