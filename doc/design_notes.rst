@@ -372,9 +372,10 @@ Bench run time
    0.5 ms at slow_cold, so the chain and starter benches release their rail holds at 0.6 ms in place of 1.1
    ms, and the chain, starter, aux and esro benches step at 50 ns at most. The esro bench at tt and 60 mV
    gave 486.3 mV at 50 ns against 486.9 mV at 20 ns (schematic, the previous pump), 2.9 against 3.5 minutes.
-   The stress bench keeps its 10 ns step (Solver hang and false steps). In the full run with eight benches
-   at once on 8 cores (extracted core) the longest runs took 9.8 minutes (stress), 7.1 (coldstart), 5.6
-   (starter) and 5.3 (chain), so those time-outs are 20, 15, 15 and 15 minutes.
+   The stress bench keeps its 10 ns step (Solver hang and false steps). In the clean-clone CI run, with
+   eight runs at once on 8 cores and the core extracted, the longest runs took 10.0 minutes (stress), 8.2
+   (coldstart), 6.7 (esro at slow_cold), 6.4 (starter) and 6.3 (chain), so those time-outs are 20, 20, 15,
+   15 and 15 minutes.
 
 Crossed corners
 ---------------
@@ -505,7 +506,8 @@ Clamp resistor drift
 
 Extracted core
    The chain benches of signoff/piekick.toml now simulate the extracted esro and dickson, with the starter and
-   monitor still schematic. The table gives one run of ``signoff sim signoff/piekick.toml BENCH --corner tt``
+   monitor still schematic. The runs in this note were made with the 16 pF pump and the first starter, before
+   the changes under Loaded phase swing and Starter; the present figures are in the README. The table gives one run of ``signoff sim signoff/piekick.toml BENCH --corner tt``
    for each, and the schematic figures come from the same command on a scratch copy of the project as it stood
    before the cells were drawn (with the wire, well and bottom-plate estimates):
 
@@ -531,9 +533,9 @@ Extracted core
    The ESRO's frequency is 18% higher on the extracted core because the schematic's bottom-plate estimate was far too
    large. It put 15% of each stage MIM (2.4 pF) from the phase line to vss, 14.7 pF a phase with the wire
    estimate, while Magic finds 0.72 pF from each drawn phase line to vss. The coil resistances of the board
-   were set at 440 kHz, and the extracted esro bench at fast_hot runs at 543.0 kHz (448.3 mV from 60 mV, 251 s,
-   with the pull-down still in 16 segments, which left the figures at tt unchanged), 23% above it, so they need
-   to be recomputed for the extracted core.
+   were set at 440 kHz, and the extracted esro bench at fast_hot ran at 543.0 kHz (448.3 mV from 60 mV, 251 s,
+   with the pull-down still in 16 segments, which left the figures at tt unchanged), 23% above it. The board
+   now sets them at 530 kHz, from the extracted esro bench at tt with the 4 pF pump.
 
    The ESRO's own row, on the ESRO and its coils loaded by the pump alone (signoff/esro.toml, bench
    esro_block, extracted esro and schematic dickson), gives 503.3 mV at tt, 504.2 mV
