@@ -153,8 +153,8 @@ reason there is none) and the test or run that covers it. No limit of the specif
      - stress bench at every corner (stress_1v8).
    * - L4
      - At fs, 70 C the rail monitor's lvt pull-up holds stop high from a rail of 0.1 to 0.22 V, so a chain
-       whose rail rests there stalls. Its rising trip at that crossing sits 8 mV above the 600 mV limit
-       after the fix, and goes under it with mismatch.
+       whose rail rests there stalls. After the fix its rising trip at that crossing sits at 600 to 604 mV,
+       and goes under the 600 mV limit with mismatch.
      - serious
      - svt pull-up on stop and a balanced first inverter (design notes, Stop at a low rail at fs, 70 C). The
        trip spread at the sf and fs crossings comes from the native reference and stays open.
