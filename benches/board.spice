@@ -1,6 +1,6 @@
 * Piekick board: generator, coils and hold capacitor
 .param l_esro1=470u l_esro2=2.2m l_aux=330u q_coil=20
-* operating frequencies measured at tt on the extracted front end (esro bench, 533 kHz at 60 mV; aux bench, 124 kHz at 100 mV)
+* operating frequencies measured at tt (esro bench with the core extracted, 533 kHz at 60 mV; aux bench, 124 kHz at 100 mV)
 .param f_esro=530k f_aux=125k
 
 * generator, 5 ohm

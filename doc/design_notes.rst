@@ -194,8 +194,10 @@ timing node x charges from one copy, and a detector (xnd) ends the pulse once x 
 so the width follows xrb times xcx rather than Vgs or vpump. In a DC sweep of the cell alone the bias gives 20.0, 19.8
 and 19.3 nA (current of the kit resistor) at tt, slow_cold and fast_hot, flat within 3% from 0.7 V of vpump
 at tt and 0.9 V at slow_cold up to 1.9 V. The ring is starved from the same current. In the starter run at
-tt (schematic) the running starter draws 0.21 uA from vpump, and the stopped unit 72 nA from the rail. In
-the coldstart run at tt (schematic) the rail reaches 871 mV and trips the monitor 0.22 ms after the step.
+tt the running starter draws 0.19 uA from vpump, and the stopped unit 72 nA from the rail. In the coldstart
+run at tt the rail reaches 863 mV and trips the monitor 0.16 ms after the step. These two figures and the
+tables below come from the clean-clone CI run, with esro and dickson extracted and the starter at schematic
+level.
 
 The csro_startup bench runs the cell loaded by the auxiliary stage, the board's L_aux and the hold
 capacitor (rail held at 760 mV through 1 kohm), with vpump ramped through 1 Mohm onto 20 pF in 10 us and
@@ -211,19 +213,19 @@ running, from the slow ramp (schematic):
      - Supply current (uA)
      - vpump (V)
    * - tt
-     - 4.58
+     - 4.25
      - 135.9
-     - 0.186
+     - 0.184
      - 1.21
    * - slow_cold
-     - 6.48
+     - 6.01
      - 110.4
-     - 0.160
+     - 0.159
      - 1.24
    * - fast_hot
-     - 3.04
-     - 171.4
-     - 0.261
+     - 2.82
+     - 171.5
+     - 0.258
      - 1.13
 
 Gate high at low vpump
@@ -248,44 +250,39 @@ One-shot spread
    That still leaves a narrow window. The packet that crosses the trip at slow_cold and 200 mV sets the upper
    end through lx, and aux_current at fast_hot the lower end. In the stress runs at slow_cold and 200 mV
    (schematic) lx reached 2.03 V with xcx at 280 fF and a detector equal to xm1, and 1.97 V with 210 fF and
-   the weak detector. xcx is now 200 fF:
+   the weak detector, so xcx was set to 200 fF on the 16 pF pump. With the 4 pF pump and the core extracted,
+vpump at slow_cold rises to 1.78 V at 200 mV, the switch turns on harder, and the first full signoff run
+gave lx 1.981 V there, over the 1.95 V row. xcx is now 185 fF, which took lx to 1.90 V and left aux_current
+at 13.9 uA at fast_hot (clean-clone CI run, extracted esro and dickson):
 
    .. list-table::
       :header-rows: 1
 
-      * - Run (schematic)
+      * - Run (CI)
         - tt
         - slow_cold
         - fast_hot
       * - aux: i_rail_ua
-        - 19.7
-        - 27.2
-        - 14.5
-      * - aux: q_packet_nc
-        - 0.159
-        - 0.257
-        - 0.086
+        - 20.6
+        - 28.8
+        - 13.9
       * - aux: i_peak_ma
-        - 1.07
-        - 1.39
-        - 0.77
+        - 1.05
+        - 1.40
+        - 0.74
       * - aux: ring_khz
-        - 124
-        - 106
-        - 169
+        - 135
+        - 110
+        - 175
       * - stress at 200 mV: v1v8_max_v
-        - 1.66
-        - 1.92
-        - 1.42
-      * - stress at 200 mV: i_packet_peak_warm_ma
-        - 2.12
-        - 2.70
-        - 1.52
+        - 1.61
+        - 1.90
+        - 1.37
 
-   The plan's 1.0 mA peak at 100 mV is missed at fast_hot (0.77 mA), and no fixed width could meet it together
+   The plan's 1.0 mA peak at 100 mV is missed at fast_hot (0.74 mA), and no fixed width could meet it together
    with the 0.45 nC packet at 200 mV, even at one corner. A fixed width doubles the peak current when the input
-   doubles, and the charge into the rail goes with its square. Scaled from the aux run at tt (1.07 mA and
-   0.159 nC into 760 mV), a pulse that gives 1.0 mA at 100 mV carries about 0.6 nC at 200 mV. Ending the pulse
+   doubles, and the charge into the rail goes with its square. Scaled from an aux run at tt with the 200 fF
+   capacitor and the 16 pF pump (1.07 mA and 0.159 nC into 760 mV, schematic), a pulse that gives 1.0 mA at 100 mV carries about 0.6 nC at 200 mV. Ending the pulse
    at a peak inductor current would meet both, but it needs lx at the starter, which is not one of its ports.
 
 Wide first packets
@@ -312,8 +309,9 @@ Ring node undershoot
 First packets at slow_cold
    At slow_cold and 200 mV the first packet after the start-up hold peaked at 3.3 mA, lifted the rail from 0
    to 1.51 V and took lx to 2.0 V. In the stress run with the present starter (schematic) it peaks at 2.51 mA,
-   lifts the rail from 0 to 1.08 V and takes lx to 1.56 V. The worst packet is now the one that crosses the
-   trip from a rail held at 600 mV: 2.70 mA, rail to 1.43 V and lx to 1.92 V, 34 mV under the limit.
+   lifts the rail from 0 to 1.08 V and takes lx to 1.56 V (200 fF, 16 pF pump). The worst packet is now the
+   one that crosses the trip from a rail held at 600 mV. In the clean-clone CI run (185 fF, extracted core) it
+   takes the rail to 1.41 V and lx to 1.90 V, 49 mV under the limit.
 
 Hold inverter crowbar
    With the hold copy xpok at 1:1 of the new bias, ok sat at 0.64 V at fast_hot, too low to turn off the lvt
@@ -357,8 +355,10 @@ Planted g1 fault
    1.21 V (1.43 V without the fault) and a phase swing of 0.59 V, so the fault was not caught by its own
    effect and the test stood as a listed miss. With the 4 pF pump (run of ``tests/test_faults.py`` on the
    extracted core) one phase leaves vpump at 0.71 V, under its 0.9 V budget, and the ring slows to a 154 us
-   period, so the chain bench gives no figure and the test passes. The test now fails, rather than standing
-   as a listed miss, when the chain bench prints nothing at all.
+   period, so the chain bench gives no figure and the test passes. Once the core was drawn, the test first
+   xfailed in 3 s: its patched copy leaves build/ out, so the copy had no GDS and the bench never ran, and
+   the xfail marker hid that. The copy now runs ``make gds``, and the test fails, rather than standing as a
+   listed miss, when the chain bench prints nothing at all.
 
 Reading signoff sim output
    The threshold tool and the planted-fault test first looked for lines "esro.name = value", but signoff sim
@@ -437,7 +437,8 @@ Starter (csro_startup bench, slow ramp)
    passives) is 1% over slow_cold's, so the stress bench was run there too.
 
 ESRO loaded by the chain (esro bench at 60 mV)
-   The loaded phase swing at 60 mV is 557 to 606 mV over the ten crossings (lowest at fs, 70 C, high
+   These runs were made with the 200 fF timing capacitor in the starter. The loaded phase swing at 60 mV is
+   557 to 606 mV over the ten crossings (lowest at fs, 70 C, high
    passives) and 563 mV at ff, 70 C with high passives, against 564 to 591 mV at the three corners, all far
    above the 120 mV row. The frequency runs from 498 to 569 kHz.
 
@@ -541,6 +542,12 @@ Extracted core
    esro_block, extracted esro and schematic dickson), gives 503.3 mV at tt, 504.2 mV
    at slow_cold and 474.1 mV at fast_hot from 60 mV (``signoff run signoff/esro.toml``), each run under half
    a minute.
+
+Pump diode cell for a long channel
+   When the pump diodes went from 4/0.35 um to 0.42/2 um, the drawn cell kept its fixed 4.1 um p-well, so
+   each 2 um gate ran out of the p-well into the n-well ring and Magic found only 4 of the 17 lvt devices
+   (``signoff extract signoff/dickson.toml``). The p-well now widens with the channel length (3.75 um plus
+   L), and the cell is again DRC clean and matched.
 
 Chain bench time on the extracted core
    The pull-down was first drawn as 16 straight segments of 93.75 um joined on li. Magic extracts that as 16

@@ -95,8 +95,10 @@ never runs within the 0.4 ms run, because vpump only reaches 0.37 V.
 
 The specification allows three off-chip inductors. The two-stage ESRO needs four, so Piekick uses five in
 all, and this requirement is unmet (signoff/pending, `three_inductors`). The board is benches/board.spice.
-Its coil resistances are set at the frequencies measured at tt with the core extracted (530 kHz for the ESRO,
-from 533 kHz on the esro bench at 60 mV, and 125 kHz for the CSRO, from 124 kHz on the aux bench).
+Its coil resistances are set at 530 kHz for the ESRO, from 533 kHz on the esro bench at tt and 60 mV with the
+core extracted, and at 125 kHz for the CSRO, from 124 kHz on the aux bench at tt on the schematic before the
+pump change. In the clean-clone CI run the aux bench at tt ran the ring at 135 kHz, 8% away, inside the 20%
+that the board allows before its resistances are set again.
 
 ## Blocks
 
