@@ -65,6 +65,9 @@ Own rows at crossed corners (signoff/crossed.toml, 16 mismatch samples where the
 | clamp_leak_crossed | <= 50 nA |  |  | 46.68 | extracted | pass |
 <!-- end of results -->
 
+Both tables come from the clean-clone CI run of `.ci/run`, which runs `signoff run` on every configuration
+in signoff/. The model rows have no figure because the start-up model is not built yet.
+
 ## Typical start-up
 
 ![cold start at tt](../results/startup/startup.png)
