@@ -31,7 +31,7 @@ png: $(GDS)
 tables:
 	$(PYTHON) tools/sizing.py --out tables
 
-# full transistor start-up at typical, with its plot
+# full transistor start-up at typical against the start-up model
 startup: gds
 	$(PYTHON) tools/startup.py --out results/startup
 
@@ -39,9 +39,9 @@ startup: gds
 esro-threshold: gds
 	$(PYTHON) tools/esro_threshold.py --out results/esro_threshold.csv
 
-# the start-up model's sweeps over input and temperature
-sweeps:
-	@echo "the start-up model is not built yet (signoff/pending: model)"; exit 1
+# the start-up model over input and temperature at each corner
+sweeps: gds
+	$(PYTHON) tools/sweeps.py --out results/sweeps
 
 clean:
 	rm -rf build

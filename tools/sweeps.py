@@ -1,0 +1,132 @@
+#!/usr/bin/env python3
+"""Start-up model over input and temperature at each corner (make sweeps)."""
+
+import argparse
+import csv
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from piekick import model, model_bench  # noqa: E402
+from piekick.measure import MeasureError  # noqa: E402
+
+CORNERS = ("tt", "slow_cold", "fast_hot")
+TEMPERATURES = (0, 27, 70)
+INPUTS_MV = tuple(range(50, 201, 10))
+
+
+def block_runs(corner, temperature, out):
+    """The model bench at one corner and temperature, at the corner's 100 mV input."""
+    folder = out / f"{corner}_{temperature}"
+    command = ["signoff", "sim", "signoff/piekick.toml", "model", "--corner", corner, "--at", f"temp={temperature}",
+               "--out", str(folder)]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    runs = sorted(folder.glob("spec/model/*/parameters.json"))
+    if len(runs) != 1:
+        raise MeasureError(f"{corner} at {temperature} C: the model bench left {len(runs)} parameter files\n"
+                           + done.stdout[-2000:] + done.stderr[-2000:])
+    return runs[0].parent
+
+
+def at_input(run, vin):
+    """Front end at another input, with the corner's header and netlist, and the scaled model."""
+    where = run / f"vin_{round(vin * 1e3)}mv"
+    where.mkdir(exist_ok=True)
+    header = (run / "header.spice").read_text()
+    header, count = re.subn(r"(?m)^\.param vdd=\S+$", f".param vdd={vin}", header)
+    if count != 1:
+        raise MeasureError(f"{run}: the header sets vdd {count} times, once expected")
+    (where / "header.spice").write_text(header)
+    front = model_bench.frontend(where, str(where / "header.spice"), str(run / "cells.spice"))
+    base = model.Parameters.load(run / "parameters.json")
+    return model.start_up(model.scaled_to_input(base, vin, front))
+
+
+def plot(rows, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(1, len(CORNERS), figsize=(10, 3.4), sharey=True)
+    for axis, corner in zip(axes, CORNERS):
+        for temperature, colour in zip(TEMPERATURES, ("tab:blue", "tab:green", "tab:red")):
+            mine = [row for row in rows if row["corner"] == corner and row["temp_c"] == temperature]
+            started = [row for row in mine if row["t_startup_ms"] is not None]
+            still = [row for row in mine if row["t_startup_ms"] is None]
+            axis.plot([row["vin_mv"] for row in started], [row["t_startup_ms"] for row in started], "o-", color=colour,
+                      markersize=3, linewidth=1, label=f"{temperature} C")
+            if still:
+                axis.plot([row["vin_mv"] for row in still], [5.0] * len(still), "x", color=colour)
+        axis.axhline(5.0, color="grey", linewidth=0.8, linestyle="--")
+        axis.set_yscale("log")
+        axis.set_title(corner)
+        axis.set_xlabel("input (mV)")
+        axis.grid(alpha=0.3)
+    axes[0].set_ylabel("model start-up (ms)")
+    axes[0].legend(fontsize=8)
+    figure.suptitle("Start-up model, 100 mV step to the trip (x: no start, drawn at the 5 ms limit)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default="results/sweeps")
+    parser.add_argument("--work", default="build/sweeps")
+    parser.add_argument("--jobs", type=int, default=6)
+    arguments = parser.parse_args()
+    out, work = ROOT / arguments.out, ROOT / arguments.work
+    out.mkdir(parents=True, exist_ok=True)
+    work.mkdir(parents=True, exist_ok=True)
+
+    pairs = [(corner, temperature) for corner in CORNERS for temperature in TEMPERATURES]
+    with ThreadPoolExecutor(arguments.jobs) as pool:
+        runs = dict(zip(pairs, pool.map(lambda pair: block_runs(*pair, work), pairs)))
+
+    def one(job):
+        (corner, temperature), vin_mv = job
+        try:
+            result = at_input(runs[(corner, temperature)], vin_mv / 1e3)
+        except (MeasureError, model.ModelError) as error:
+            return {"corner": corner, "temp_c": temperature, "vin_mv": vin_mv, "t_startup_ms": None,
+                    "t_release_ms": None, "note": f"no figure: {error}".replace("\n", " ")[:200]}
+        return {"corner": corner, "temp_c": temperature, "vin_mv": vin_mv,
+                "t_startup_ms": round(result.t_startup * 1e3, 4) if result.started else None,
+                "t_release_ms": round(result.t_release * 1e3, 4) if result.t_release < float("inf") else None,
+                "note": "" if result.started else f"no start: {result.reason}"}
+
+    jobs = [(pair, vin_mv) for pair in pairs for vin_mv in INPUTS_MV]
+    with ThreadPoolExecutor(arguments.jobs) as pool:
+        rows = list(pool.map(one, jobs))
+
+    with open(out / "startup_sweep.csv", "w", newline="") as handle:
+        handle.write("# generated by tools/sweeps.py (make sweeps): start-up model from the model bench's block runs\n")
+        writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
+        writer.writeheader()
+        for row in rows:
+            writer.writerow({key: ("" if value is None else value) for key, value in row.items()})
+    plot(rows, out / "startup_sweep.png")
+
+    lines = []
+    for corner, temperature in pairs:
+        mine = [row for row in rows if row["corner"] == corner and row["temp_c"] == temperature]
+        worst = model.slowest(mine)
+        still = [row["vin_mv"] for row in mine if row["t_startup_ms"] is None]
+        slow = "no start" if worst["t_startup_ms"] is None else f"{worst['t_startup_ms']:.3g} ms at {worst['vin_mv']} mV"
+        lines.append(f"| {corner} | {temperature} | {slow} | {', '.join(str(v) for v in still) or 'none'} |")
+    summary = ("Generated by tools/sweeps.py (make sweeps). The start-up model, from a step of each input to the rising trip, "
+               "with its parameters from the model bench's block runs at each corner and temperature (signoff sim, esro and "
+               "dickson extracted, the other cells schematic). The front end is rerun at every input; the packet energy is "
+               "scaled from 100 mV as the input squared. startup_sweep.csv holds every point.\n\n"
+               "| corner | temp (C) | slowest start | inputs (mV) with no start |\n|---|---|---|---|\n" + "\n".join(lines) + "\n")
+    (out / "README").write_text(summary)
+    print(summary)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
