@@ -169,7 +169,7 @@ def frontend_figures(waves, windows, ramp, c2):
     if heights.size < 20 or heights[-10:].mean() < 0.05:
         found.update(f_esro=0.0, v_phi=0.0, t_esro=math.inf, c_pump=1.0)
         return found
-    result = measure.swing(t[early], waves["v(g1)"][early], cycles=10)
+    result = measure.swing(t[early], waves["v(g1)"][early], cycles=20)
     if not result["steady"]:
         raise MeasureError(f"the ESRO's envelope still moves by {100 * result['envelope_change']:.3g}% "
                            f"at {first * 1e6:.3g} us, so there is no build-up time")
