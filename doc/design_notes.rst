@@ -448,6 +448,57 @@ Stress at 200 mV (stress bench)
    against the 1.9 V of clamp_hold (slow_cold: 1.781 V), and no 1.8 V device sees more than 1.863 V. Both
    pass, so neither crossing has a row of its own.
 
+Start-up model
+--------------
+
+The model (piekick/model.py) takes its parameters from three block decks that the model bench runs at the
+corner being judged (benches/model/). The figures below are from the model bench at tt, run with ``signoff
+sim`` while the model was written, unless a note names another run.
+
+Pump form
+   The reference describes the pump as a Thevenin source behind R_T of equation 12. Forced at nine levels
+   from 0.1 to 1.7 V with the loaded ESRO running at 100 mV, the extracted pump gives 338 nA at 0.1 V and
+   267 nA at 1.3 V, a slope of 17 to 19 Mohm, where equation 12 gives 6.7 Mohm, and the clamp sinks current
+   from 1.5 V up. With 6.7 Mohm the current would fall by 180 nA from 0.1 to 1.3 V, where the pump loses 71 nA,
+   so the model uses the measured load line, linear between levels.
+
+Stage charge
+   vpump charges more than the 20 pF output capacitor. Each stage node rises by its
+   share k/N of vpump, and the charge for stage k passes the k diodes before it, which adds
+   C sum(k^2) / (N (N + 1)) = 16.6 pF at the output for 12 stages of 4 pF. The front-end deck ramps vpump
+   at 5 V/ms after its levels and takes the charged capacitance from the current that the ramp draws off the
+   static line: 38.7 pF at tt. With 20 pF the model trips at 0.094 ms against 0.146 ms with the ramp's figure,
+   and the coldstart bench trips at 0.16 ms.
+
+Averaging on the solver's time grid
+   The first look at the starter with vpump forced gave a supply of 1.7 uA at 1.0 V, ten times the run_current
+   row. That figure was a plain mean over the solver's time points, which crowd into the gate pulses. The
+   time-weighted average over whole ring periods (measure.average) gives 157 nA. Every current of the model
+   bench is taken that way.
+
+Ring release
+   On a 5 V/ms ramp of vpump the starter fires one gate pulse at 0.43 V and then stays still, and with vpump
+   stepped from 1.3 V down to 0.6 V the ring does not run at all. The model therefore takes the release as the
+   lowest rising level at which the ring runs for at least three periods in each rail window (0.8 V at tt),
+   and holds the ring still below it.
+
+Packet charge
+   The packet charge falls with the rail, from 0.234 nC at 400 mV to 0.161 nC at 760 mV (vpump at 1.0 V). The
+   coil lets its current down across the rail plus the diode less the input, so Q = E / (rail + Vx). Fitted
+   through the two charges, Vx comes out at 0.36 to 0.39 V at every running level, near the diode drop less
+   the 100 mV input,
+   so the form holds. A straight line through the same two points would put the charge at 600 mV 6% higher.
+   The agreement run at 600 mV then gave 22.3 uA on the chain against 22.5 uA from the model (1.2%).
+
+Planted model fault
+   A slip of ten in the timing capacitor or the switch width was the first choice, but it cannot move
+   model_startup past 5 ms. By hand, a tenth of the on-time leaves a hundredth of the packet energy, about
+   0.3 uA into the rail, and the rail still reaches the trip in under 3 ms. The planted fault instead types
+   the start-up hold's resistor 700 um long instead of 7000 um. The patch's first description said that the
+   ring would then be held at every vpump. The starter deck showed otherwise: the ring runs once vpump is
+   forced to 1.2 V, but below that the held starter draws 0.31 uA at 0.8 V and 0.52 uA at 1.0 V, as much as
+   the pump gives, so vpump stalls and the chain never starts. The description was corrected from that run.
+
 Layout
 ------
 

@@ -79,8 +79,10 @@ reason there is none) and the test or run that covers it. No limit of the specif
    * - m3
      - C dV/dt at 600 mV means nothing, since the rail crosses it within one packet.
      - minor
-     - The model's agreement is taken on the average current with the rail held at 600 mV.
-     - model bench (not built yet, signoff/pending).
+     - The model's agreement is taken on the average current over at least 10 ring periods with the rail held at
+       600 mV, and the model's figure is the charge per packet at 600 mV times the ring frequency, less the
+       monitor and the leakage. The packet charge is measured at 400 and 760 mV only.
+     - model bench at tt (row model_agreement), its rail600 deck and ``test_agreement_current_over_whole_periods``.
    * - m4
      - res_xhigh_po loses its temperature coefficient in ngspice.
      - minor
@@ -99,8 +101,9 @@ reason there is none) and the test or run that covers it. No limit of the specif
    * - m7
      - A fault on the model bench reruns the model at every corner.
      - minor
-     - The model bench must stay short.
-     - model bench (not built yet).
+     - The model bench runs three block decks (front end 1.3 ms, starter 2.3 ms, monitor 1.5 ms of simulated
+       time) and, at tt alone, the chain for 0.5 ms. It took 5 minutes at tt on a loaded machine.
+     - model bench; planted fault tests/faults/starter_hold_resistor.patch on model_startup.
    * - C1
      - The resistor drift is left to hand margins while budgets equal the row limits. At fast_hot the bias
        resistance is 11% below the simulated one, so the auxiliary current falls by about 11%. At slow_cold and
@@ -166,3 +169,28 @@ reason there is none) and the test or run that covers it. No limit of the specif
      - serious
      - Own row cold_start_corners on the coldstart bench at slow_cold and fast_hot.
      - coldstart bench, with t_trip_ms printed.
+   * - M1
+     - The reference's Thevenin pump (equations 11 to 13, R_T from equation 12) does not describe the built pump.
+       At tt and 100 mV, equation 12 gives R_T = 6.7 Mohm, while the measured output falls only from 338 to
+       267 nA between 0.1 and 1.3 V (a slope of 17 Mohm), and the clamp takes over above 1.4 V.
+     - serious
+     - The model takes the pump as its measured load line at nine vpump levels from 0.1 to 1.7 V, linear
+       between them, and prints R_T beside the line's slope in its log.
+     - model bench (front-end deck) at every corner; ``test_load_line_extends_beyond_its_end_levels``.
+   * - M2
+     - vpump charges more than the 20 pF output capacitor. Each stage node rises by its share of vpump, and its
+       charge passes every diode before it, so the stages add C sum(k^2) / (N (N + 1)), 16.6 pF for 12 stages
+       of 4 pF. With the 20 pF output capacitor alone the model at tt trips at 0.094 ms, against 0.146 ms
+       with the stages and 0.16 ms on the transistors (coldstart bench).
+     - serious
+     - The front-end deck ramps vpump at 5 V/ms and takes the charged capacitance from the current that the
+       ramp draws off the static line (38.7 pF at tt against 20 + 16.6 pF by the argument above).
+     - model bench; ``test_frontend_figures_of_a_known_front_end`` and ``test_stage_charge``.
+   * - M3
+     - A ten-times slip in the timing capacitor or the switch width cannot move model_startup past 5 ms. The
+       rail takes about 25 us of the 0.15 ms start at tt, and a hand estimate with a tenth of the on-time (a
+       hundredth of the packet energy) still gives under 3 ms.
+     - minor
+     - The planted model fault is a slip that stops start-up: the start-up hold's resistor typed 700 um long
+       instead of 7000 um.
+     - [[fault]] tests/faults/starter_hold_resistor.patch on model_startup.

@@ -1,12 +1,4 @@
-"""Start-up model of the Piekick chain, with its parameters taken from block benches at one corner.
-
-We follow the reference's start-up equations (Sinha and Schneider, "Short startup, batteryless,
-self-starting thermal energy harvesting chip working in full clock cycle", Section 4, equations 9
-to 14) for the ESRO and report the pump's Thevenin form beside the measured one. Start-up itself
-runs in three steps: the ESRO builds up, vpump charges the pump's output against the starter until
-the start-up hold lets the ring run, and the ring's packets charge the hold capacitor up to the
-monitor's rising trip.
-"""
+"""Start-up model of the Piekick chain, with its parameters from block benches at one corner."""
 
 import json
 import math
@@ -19,6 +11,8 @@ from scipy.optimize import brentq
 
 THERMAL_VOLTAGE = 0.02585
 PUMP_STAGES = 12
+# slope factor of the lvt pump diode, 1 / (U_T gm/ID) with gm/ID = 26 /V at Vgs = 0 (tables/gmid.csv, tt)
+DIODE_SLOPE = 1.5
 HORIZON = 100e-3
 
 
@@ -123,7 +117,10 @@ def sources():
     return {item.name: dict(item.metadata) for item in fields(Parameters)}
 
 
-# ESRO and pump, equations 9, 12 and 14 of the reference
+# ESRO and pump
+# Equations 9, 12 and 14 of Sinha and Schneider, "Short startup, batteryless, self-starting thermal energy
+# harvesting chip working in full clock cycle", Section 4. The pump's Thevenin form is only reported, because
+# the built pump's output hardly follows vpump, so start-up uses the measured load line.
 
 def esro_frequency(c2, l1, l2):
     """Equation 9: f0 = 1 / (2 pi sqrt(C2 L1 (K + 1))), K = L2 / L1."""
@@ -131,7 +128,7 @@ def esro_frequency(c2, l1, l2):
     return 1 / (2 * math.pi * math.sqrt(c2 * l1 * (k + 1)))
 
 
-def thevenin_resistance(c, f0, load, slope=1.5, stages=PUMP_STAGES):
+def thevenin_resistance(c, f0, load, slope=DIODE_SLOPE, stages=PUMP_STAGES):
     """Equation 12 with I_L >> I_S: R_T = N (1 / (C f0) + n U_T / (2 I_L))."""
     return stages * (1 / (c * f0) + slope * THERMAL_VOLTAGE / (2 * load))
 
@@ -245,7 +242,11 @@ class StartUp:
 
 
 def start_up(p, horizon=HORIZON):
-    """Start-up from an input step, to the rising trip or to the horizon."""
+    """Start-up from an input step, to the rising trip or to the horizon.
+
+    The ESRO first builds up for t_esro. Then vpump charges c_pump with the pump's current less the
+    starter's, and once the ring runs its packets charge the hold capacitor up to the trip.
+    """
     if not math.isfinite(p.t_esro):
         return StartUp(False, math.inf, math.inf, math.nan, np.zeros(1), np.zeros(1), np.zeros(1),
                        "the ESRO does not oscillate")

@@ -26,7 +26,7 @@ RAMP_FIT = (0.7, 1.2)
 SWING_SHARE = 0.9
 
 # starter: rising vpump levels, each with the rail at 400 and then 760 mV
-STARTER_LEVELS = (0.2, 0.35, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.2, 1.4, 1.6)
+STARTER_LEVELS = (0.2, 0.35, 0.5, 0.6, 0.7, 0.75, 0.8, 0.85, 0.9, 1.0, 1.2, 1.4, 1.6)
 RAIL_LEVELS = (0.4, 0.76)
 STARTER_SETTLE = 20e-6
 RAIL_WINDOW = 90e-6
@@ -282,8 +282,10 @@ def report(p, result):
               f"{model.thevenin_resistance(p.c_stage, p.f_esro, load) / 1e6:.3g} Mohm from equation 12; "
               f"charged capacitance {p.c_pump * 1e12:.3g} pF, the stages' share "
               f"{model.stage_charge(p.c_stage) * 1e12:.3g} pF by their charge")
-    print(f"* starter: ring runs from {model.release(p):.3g} V; vpump settles at "
-          f"{model.running_vpump(p) or float('nan'):.3g} V while it runs")
+    running = model.running_vpump(p)
+    top = max(p.pump_v[-1], p.starter_v[-1])
+    where = "nowhere" if running is None else (f"at {top:.3g} V or above" if running >= top else f"at {running:.3g} V")
+    print(f"* starter: ring runs from {model.release(p):.3g} V; vpump settles {where} while it runs")
     if result.started:
         print(f"* start-up: ESRO {p.t_esro * 1e6:.3g} us, ring released at {result.t_release * 1e3:.3g} ms, "
               f"trip at {result.t_startup * 1e3:.3g} ms")

@@ -22,7 +22,8 @@ rail passes its trip point.
 
 The whole chain is transistors. The ESRO pair and the Dickson pump with its clamp are drawn (layout/), and
 every chain bench simulates their extracted netlists with the starter, the auxiliary stage and the monitor at
-schematic level. The start-up model is not built yet.
+schematic level. A Python start-up model (piekick/model.py) takes its parameters from block runs at each corner
+and is held against the transistors on the rail current at 600 mV. doc/datasheet.md is the IP's datasheet.
 
 ## Results
 
@@ -147,7 +148,7 @@ fast_hot) are in signoff/piekick.toml.
 
 | Configuration | Kind | What it holds |
 |---|---|---|
-| signoff/piekick.toml | models | every row of the specification at tt, slow_cold and fast_hot, with esro and dickson extracted; the planted monitor fault |
+| signoff/piekick.toml | models | every row of the specification at tt, slow_cold and fast_hot, with esro and dickson extracted; the planted monitor and starter faults |
 | signoff/esro.toml | analog | DRC, LVS and extraction of the ESRO pair, the ESRO loaded by the pump sustaining from 60 mV; the planted layout fault |
 | signoff/dickson.toml | analog | DRC, LVS and extraction of the pump and clamp, the clamp leakage at 1.0 V |
 | signoff/crossed.toml | models | own rows at crossed corners of process, temperature and passives (monitor trip and hysteresis with 16 samples, clamp leakage) |
@@ -164,9 +165,10 @@ fast_hot) are in signoff/piekick.toml.
 | csro_startup | csro loaded by the auxiliary stage, vpump ramped in 10 us and in 1 ms through 1 Mohm | on-time, ring frequency and supply current after each ramp |
 | stress | whole chain at 200 mV, from a cold step and from the rail held at 600 mV until 0.4 ms | v1v8_max_v, vnative_max_v, packet peaks, rail, lx and vpump peaks, withheld unless the gate pulses, the rail trips, the ring stops and vpump settles |
 | clamp | dickson with vpump forced, phases idle | i_leak_na at 1.0 V, i_sink_1v9_ua |
+| model | command: front end, starter and monitor decks of benches/model/ through the corner's header and netlist, the fit, the start-up model; at tt also the chain with the rail held at 600 mV | t_startup_ms (100 with model_started = 0 when the model does not start within its 100 ms run), rail_current_error_pct |
 
 The Python measurement code is in piekick/measure.py and piekick/post.py, and runs as each bench's post
-script on the waveforms the deck writes into its run folder. Each bench's time-out is at least twice its run
+script on the waveforms the deck writes into its run folder. The model bench is piekick/model_bench.py. Each bench's time-out is at least twice its run
 time on an idle 8-core machine here.
 
 ## Running
@@ -178,10 +180,12 @@ python3 -m pip install -r requirements.txt && make startup
 python3 -m pip install -r requirements.txt && make test
 ```
 
-The first runs the full transistor start-up at typical and writes results/startup/startup.png (vin, vpump
-and the rail). The second runs the unit tests and then `signoff run` on every configuration in signoff/,
-which is what CI does (`.ci/run`). `make esro-threshold` compares the lowest input at which the ESRO
-sustains with the start condition from the native's gms/gmd.
+The first runs the full transistor start-up at typical beside the start-up model at the same corner, and
+writes results/startup/ (both start-up times, their difference and a plot of vin, vpump, the rail and the
+gate). The second runs the unit tests and then `signoff run` on every configuration in signoff/, which is
+what CI does (`.ci/run`). Two longer targets keep their results in results/ as well: `make sweeps` runs the
+model over 50 to 200 mV at 0, 27 and 70 C at each corner, and `make esro-threshold` runs the loaded ESRO from
+15 to 200 mV against the start condition from the native's gms/gmd.
 
 The review of the plan and its covering tests are in doc/design_review.rst, and the failures met while
 designing in doc/design_notes.rst.
