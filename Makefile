@@ -6,14 +6,23 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: test
 
-# the project's test command: unit tests, then sign-off of every configuration
-test: unit signoff
+# the project's test command: unit tests and sign-off of every configuration
+# Both run side by side, each target's output held until it ends, to keep CI near 30 minutes.
+test:
+	$(MAKE) -j2 --output-sync=target unit signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# every configuration at once; each log is printed whole once all have ended
 signoff: gds
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build/logs; pids=""; \
+	for config in $(CONFIGS); do \
+		signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 # drawn cells, built from their scripts
 GDS := build/gds/esro.gds build/gds/dickson.gds

@@ -490,6 +490,17 @@ Packet charge
    so the form holds. A straight line through the same two points would put the charge at 600 mV 6% higher.
    The agreement run at 600 mV then gave 22.3 uA on the chain against 22.5 uA from the model (1.2%).
 
+Start from 60 mV
+   ``make sweeps`` finds no start from 60 mV at the tt and slow_cold corners at 0 and 27 C. The model's vpump
+   stalls at 0.78 to 0.82 V, where the held starter draws what the pump gives, just under the level at which
+   the starter bench first sees the ring run three periods (0.8 to 0.85 V on levels 0.05 V apart). The
+   coldstart deck was then run for 1.2 ms instead of 0.4 ms at tt and 60 mV, in a scratch configuration with
+   the core extracted. There vpump stalls at 0.65 V and the ring fires single pulses 140 us apart, each
+   lifting the rail by 60 to 80 mV, and the rail reaches 0.35 V by 1.2 ms. The chain creeps towards the trip
+   in a stall-and-fire mode that the starter bench, with vpump forced, does not show, so the model misses this
+   slow start. No row of the specification names start-up at 60 mV. The item stays open in signoff/pending
+   (start_60mv_model) until the starter starts steadily below 0.65 V or the chain is shown to trip from 60 mV.
+
 Planted model fault
    A slip of ten in the timing capacitor or the switch width was the first choice, but it cannot move
    model_startup past 5 ms. By hand, a tenth of the on-time leaves a hundredth of the packet energy, about

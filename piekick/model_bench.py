@@ -21,8 +21,8 @@ PUMP_LEVELS = (1.7, 1.5, 1.3, 1.1, 0.9, 0.7, 0.5, 0.3, 0.1)
 PUMP_FIRST = 300e-6
 PUMP_LEVEL = 100e-6
 PUMP_AVERAGE = 30e-6
-PUMP_RAMP = (0.3, 1.3, 200e-6)
-RAMP_FIT = (0.7, 1.2)
+PUMP_RAMP = (0.1, 1.1, 200e-6)
+RAMP_FIT = (0.5, 1.0)
 SWING_SHARE = 0.9
 
 # starter: rising vpump levels, each with the rail at 400 and then 760 mV

@@ -46,6 +46,15 @@ def at_input(run, vin):
     return model.start_up(model.scaled_to_input(base, vin, front))
 
 
+def read_rows(path):
+    with open(path) as handle:
+        rows = list(csv.DictReader(line for line in handle if not line.startswith("#")))
+    if not rows:
+        raise SystemExit(f"{path}: no rows")
+    return [{"corner": row["corner"], "temp_c": int(row["temp_c"]), "vin_mv": int(row["vin_mv"]),
+             "t_startup_ms": float(row["t_startup_ms"]) if row["t_startup_ms"] else None} for row in rows]
+
+
 def plot(rows, path):
     import matplotlib
     matplotlib.use("Agg")
@@ -68,7 +77,8 @@ def plot(rows, path):
         axis.grid(alpha=0.3)
     axes[0].set_ylabel("model start-up (ms)")
     axes[0].legend(fontsize=8)
-    figure.suptitle("Start-up model, 100 mV step to the trip (x: no start, drawn at the 5 ms limit)", fontsize=9)
+    figure.suptitle("Start-up model from a step of each input to the trip (x: no start, drawn at the 5 ms limit)",
+                    fontsize=9)
     figure.tight_layout()
     figure.savefig(path, dpi=80)
 
@@ -78,8 +88,12 @@ def main():
     parser.add_argument("--out", default="results/sweeps")
     parser.add_argument("--work", default="build/sweeps")
     parser.add_argument("--jobs", type=int, default=6)
+    parser.add_argument("--replot", action="store_true", help="redraw the plot from the table in --out")
     arguments = parser.parse_args()
     out, work = ROOT / arguments.out, ROOT / arguments.work
+    if arguments.replot:
+        plot(read_rows(out / "startup_sweep.csv"), out / "startup_sweep.png")
+        return 0
     out.mkdir(parents=True, exist_ok=True)
     work.mkdir(parents=True, exist_ok=True)
 
