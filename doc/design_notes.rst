@@ -377,6 +377,13 @@ Bench run time
    (coldstart), 6.7 (esro at slow_cold), 6.4 (starter) and 6.3 (chain), so those time-outs are 20, 20, 15,
    15 and 15 minutes.
 
+   The model bench took 5.8 minutes at tt, with its 600 mV chain run, in a full ``signoff run`` of
+   signoff/piekick.toml in the working tree with every other bench alongside, against its 20-minute time-out.
+   That run's spec check took 20 minutes, and its faults check 7.7, because the planted starter fault reruns
+   the model bench at every corner and the held starter simulates slowly. From those figures, CI with the
+   unit tests first and the configurations one after the other would take about 40 minutes, so ``make test``
+   runs the unit tests beside the sign-off, and the four configurations side by side.
+
 Crossed corners
 ---------------
 

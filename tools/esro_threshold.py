@@ -63,7 +63,15 @@ def main():
     parser.add_argument("--out", default="results/esro_threshold.csv")
     parser.add_argument("--inputs", default="0.015,0.02,0.03,0.04,0.06,0.1,0.15,0.2")
     parser.add_argument("--jobs", type=int, default=6)
+    parser.add_argument("--replot", action="store_true", help="redraw the plot from the table in --out")
     arguments = parser.parse_args()
+    if arguments.replot:
+        out = ROOT / arguments.out
+        with open(out) as stream:
+            rows = list(csv.DictReader(line for line in stream if not line.startswith("#")))
+        plot([(float(row["vin_v"]), {"phi_vpp_mv": float(row["phi_vpp_mv"])} if row["phi_vpp_mv"] else {}, "")
+              for row in rows], out.with_suffix(".png"))
+        return 0
     parameters = board()
     width = native_width()
     with open(ROOT / "tables/native_gms_gmd.csv") as stream:
@@ -109,7 +117,7 @@ def plot(results, path):
     axis.plot([v for v, _ in steady], [swing for _, swing in steady], "o-", markersize=4)
     still = [vdd * 1e3 for vdd, values, _ in results if "phi_vpp_mv" not in values]
     axis.plot(still, [0] * len(still), "x", color="tab:red", label="no steady swing")
-    axis.axhline(700, color="grey", linestyle="--", linewidth=0.8, label="0.7 V budget of the pump")
+    axis.plot([100], [700], "s", color="grey", markerfacecolor="none", label="0.7 V budget at 100 mV")
     axis.set_xlabel("input (mV)")
     axis.set_ylabel("phase swing g1 (mV pk-pk)")
     axis.set_title("Loaded ESRO swing at tt (esro bench, core extracted)", fontsize=9)

@@ -136,6 +136,10 @@ def model_table(folder):
         vpump = model.running_vpump(p)
         return what(p, vpump) if vpump is not None else float("nan")
 
+    def settled(p):
+        vpump, top = model.running_vpump(p), max(p.pump_v[-1], p.starter_v[-1])
+        return "none" if vpump is None else (f">= {top:.3g}" if vpump >= top else vpump)
+
     rows = (
         ("ESRO gate capacitance C2", "frontend", "pF", lambda p: p.c2 * 1e12),
         ("ESRO frequency, loaded", "frontend", "kHz", lambda p: p.f_esro / 1e3),
@@ -148,7 +152,7 @@ def model_table(folder):
          lambda p: model.thevenin_resistance(p.c_stage, p.f_esro, model.pump_current(p, 0.7)) / 1e6),
         ("capacitance charged by vpump", "frontend", "pF", lambda p: p.c_pump * 1e12),
         ("ring release", "starter", "V", model.release),
-        ("vpump with the ring running", "starter, frontend", "V", lambda p: running(p, lambda p, v: v)),
+        ("vpump with the ring running", "starter, frontend", "V", settled),
         ("ring frequency there", "starter", "kHz", lambda p: running(p, model.ring_frequency) / 1e3),
         ("packet charge there, rail at 600 mV", "starter", "nC",
          lambda p: running(p, lambda p, v: model.packet_charge(p, v, 0.6)) * 1e9),
@@ -158,7 +162,8 @@ def model_table(folder):
     )
     lines = ["| Parameter | Bench | Unit | " + " | ".join(CORNERS) + " |", "|---|---|---|" + "---|" * len(CORNERS)]
     for name, bench, unit, value in rows:
-        lines.append(f"| {name} | {bench} | {unit} | " + " | ".join(f"{value(found[c]):.4g}" for c in CORNERS) + " |")
+        shown = [value(found[corner]) for corner in CORNERS]
+        lines.append(f"| {name} | {bench} | {unit} | " + " | ".join(v if isinstance(v, str) else f"{v:.4g}" for v in shown) + " |")
     return "\n".join(lines)
 
 

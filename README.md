@@ -61,24 +61,29 @@ Own rows at crossed corners (signoff/crossed.toml, 16 mismatch samples where the
 | clamp_leak_crossed | <= 50 nA |  |  | 46.68 | extracted | pass |
 <!-- end of results -->
 
-The whole of CI (`.ci/run` on a clean clone with an empty HOME: install, unit tests, `signoff run` on every
-configuration) took 25 minutes of wall time on 8 cores, pytest 6 of them and the `signoff run` of
-signoff/piekick.toml 17, and the tables above come from that run. The open rows and their reasons are in
-signoff/pending. Every row of the specification that has a bench is met at every corner with the core
-extracted. The chain bench prints its figures at every corner now that the 4 pF pump holds the loaded phase
-swing at 0.716 to 0.738 V (doc/design_notes.rst, Loaded phase swing), and the Vgs/R starter keeps the
-auxiliary current at 13.9 uA or more and lx under 1.95 V at 200 mV. The start-up model and its two rows are
-not built yet. Of the own rows, the monitor's rising trip at the fs, 70 C crossing misses 600 mV with
-mismatch (584 mV worst of 16 samples).
+The tables above come from `signoff run` on signoff/piekick.toml and signoff/crossed.toml in the working
+tree of the commit that added them. The open items and their reasons are in signoff/pending. Every row of the
+specification is met at every corner with the core extracted, and signoff/piekick.toml signs off. The start-up
+model (model bench) gives 0.15 ms at tt, 0.19 ms at slow_cold and 0.11 ms at fast_hot from a 100 mV step, and
+its rail current at 600 mV agrees with the chain's within 1% at tt. Of the own rows, the monitor's rising trip
+at the fs, 70 C crossing misses 600 mV with mismatch (584 mV worst of 16 samples).
+
+`make startup` puts the model beside the full transistor start-up at tt: 0.147 ms against 0.161 ms on the
+coldstart bench, 9% apart (results/startup/). `make sweeps` runs the model from 50 to 200 mV at 0, 27 and 70 C
+at each corner (results/sweeps/). It finds no start from 50 mV anywhere and none from 60 mV at the tt and
+slow_cold corners at 0 and 27 C, where vpump stalls just under the level at which the ring runs steadily. On
+transistors at tt and 60 mV the ring fires single pulses 140 us apart and the rail creeps to 0.35 V in 1.2 ms,
+so the model misses that slow start (signoff/pending, start_60mv_model).
 
 The esro bench prints the simulated frequency beside f0 = 1/(2 pi sqrt(C2 L1 (K+1))), with C2 taken from a
 small-signal probe on g1 at the operating point. At 60 mV, with the core extracted, the simulation gives
 532 kHz against 544 kHz at tt, 507 against 515 kHz at slow_cold and 556 against 576 kHz at fast_hot, so the
 formula is 2 to 4% high. The start condition of the reference (Sinha and Schneider, Section 4, condition 10),
 with the native's gms/gmd from tables/native_gms_gmd.csv at the ESRO's 0.6 um length, a slope factor of 1.3
-and Q of 20, is first met at 20 mV on the table's 10 mV grid at tt. results/esro_threshold.csv (`make
-esro-threshold`) was made on the schematic with the earlier 16 pF pump and has not been run again: there the
-loaded ESRO held a steady 146 mV peak to peak at 20 mV and gave no steady oscillation at 15 mV.
+and Q of 20, is first met at 20 mV on the table's 10 mV grid at tt. `make esro-threshold` runs the esro
+bench at tt from 15 to 200 mV with the core extracted (results/esro_threshold.csv and .png): the loaded ESRO
+holds a steady 160 mV peak to peak at 20 mV, 770 mV at 100 mV and 1.19 V at 200 mV, and gives no steady
+oscillation at 15 mV, so the condition and the simulation agree on the 10 mV grid.
 
 The cold start (coldstart bench, core extracted) lifts the rail to 863 mV at tt, 913 mV at slow_cold and 761
 mV at fast_hot, and trips the monitor 0.16, 0.22 and 0.13 ms after the 100 mV step. From 50 mV the starter

@@ -109,8 +109,8 @@ Own rows at crossed corners (signoff/crossed.toml, 16 mismatch samples where the
 
 The plot comes from `make startup` (tools/startup.py), which runs the coldstart bench at tt from a 100 mV step
 (esro and dickson extracted, the other cells schematic) and the model bench at the same corner, and draws the
-model's vpump and rail over the transistors' (dashed). The ESRO builds up from the seeded noise within a few
-tens of cycles, vpump rises at about 7 V/ms, the ring starts near 0.8 V of vpump, a few packets lift the rail,
+model's vpump and rail over the transistors' (dashed). The ESRO builds up from the seeded noise in about 15 us,
+vpump rises at about 7 V/ms, the ring starts near 0.8 V of vpump, a few packets lift the rail,
 and the monitor stops the ring. results/startup/README gives both start-up times and their difference.
 
 ## ESRO
@@ -119,7 +119,9 @@ and the monitor stops the ring. results/startup/README gives both start-up times
 
 The swing plot comes from `make esro-threshold` (tools/esro_threshold.py), which runs the esro bench at tt
 (ESRO loaded by the whole chain, esro and dickson extracted) at each input, and results/esro_threshold.csv holds
-its figures.
+its figures. The phase swing is 160 mV peak to peak at 20 mV, 587 mV at 60 mV, 770 mV at 100 mV and 1.19 V at
+200 mV, and there is no steady oscillation at 15 mV. The frequency falls from 534 kHz at 20 mV to 456 kHz at
+200 mV.
 
 The ESRO frequency follows equation 9 of the reference (Sinha and Schneider, Section 4),
 f0 = 1/(2 pi sqrt(C2 L1 (K+1))) with K = L2/L1, where C2 is the capacitance at each gate with the pump
@@ -127,7 +129,8 @@ attached. The esro bench takes C2 from a small-signal probe on g1. At 60 mV with
 simulation gives 532 kHz against 544 kHz at tt, 507 against 515 kHz at slow_cold and 556 against 576 kHz at
 fast_hot, so the formula is 2 to 4% high. The start condition of the reference (condition 10), with the
 native's gms/gmd from tables/native_gms_gmd.csv at the ESRO's 0.6 um length, a slope factor of 1.3 and Q of
-20, is first met at 20 mV on the table's 10 mV grid at tt.
+20, is first met at 20 mV on the table's 10 mV grid at tt, and the bench sustains from 20 mV but not from
+15 mV.
 
 ## Start-up model
 
@@ -150,7 +153,7 @@ piekick/model.py describes start-up in three steps, with parameters that the mod
 | Step | Bench deck | Set-up |
 |---|---|---|
 | front end | benches/model/frontend.spice | ESRO with its coils and the pump, vpump forced at falling levels, then ramped at 5 V/ms; a small-signal probe on g1 for C2 |
-| starter | benches/model/starter.spice | csro and aux on the board, vpump forced at eleven rising levels, the rail at 400 and then 760 mV at each |
+| starter | benches/model/starter.spice | csro and aux on the board, vpump forced at thirteen rising levels from 0.2 to 1.6 V, the rail at 400 and then 760 mV at each |
 | monitor | benches/model/monitor.spice | monitor with the rail forced at 0.2, 0.4 and 0.55 V, then ramped at 0.25 V/ms through the trip |
 | agreement (tt only) | benches/model/rail600.spice | whole chain at 100 mV with the rail held at 600 mV for 0.5 ms |
 
@@ -178,6 +181,10 @@ agreement run (row model_agreement). The packet charge is measured at 400 and 76
 | rising trip | monitor | mV | 684.5 | 666.2 | 699.6 |
 | start-up time | model | ms | 0.1471 | 0.1939 | 0.08577 |
 <!-- end of model parameters -->
+
+A negative pump current is the clamp sinking more than the pump gives (fast_hot from about 1.2 V). Where vpump
+with the ring running reads ">= 1.7", the pump still gives more than the starter draws at the top level, and
+the clamp holds vpump above it.
 
 ![start-up model against input and temperature](../results/sweeps/startup_sweep.png)
 
