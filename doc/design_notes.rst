@@ -251,9 +251,9 @@ One-shot spread
    end through lx, and aux_current at fast_hot the lower end. In the stress runs at slow_cold and 200 mV
    (schematic) lx reached 2.03 V with xcx at 280 fF and a detector equal to xm1, and 1.97 V with 210 fF and
    the weak detector, so xcx was set to 200 fF on the 16 pF pump. With the 4 pF pump and the core extracted,
-vpump at slow_cold rises to 1.78 V at 200 mV, the switch turns on harder, and the first full signoff run
-gave lx 1.981 V there, over the 1.95 V row. xcx is now 185 fF, which took lx to 1.90 V and left aux_current
-at 13.9 uA at fast_hot (clean-clone CI run, extracted esro and dickson):
+   vpump at slow_cold rises to 1.78 V at 200 mV, the switch turns on harder, and the first full signoff run
+   gave lx 1.981 V there, over the 1.95 V row. xcx is now 185 fF, which took lx to 1.90 V and left aux_current
+   at 13.9 uA at fast_hot (clean-clone CI run, extracted esro and dickson):
 
    .. list-table::
       :header-rows: 1
@@ -382,7 +382,9 @@ Bench run time
    That run's spec check took 20 minutes, and its faults check 7.7, because the planted starter fault reruns
    the model bench at every corner and the held starter simulates slowly. From those figures, CI with the
    unit tests first and the configurations one after the other would take about 40 minutes, so ``make test``
-   runs the unit tests beside the sign-off, and the four configurations side by side.
+   runs the unit tests beside the sign-off, and the four configurations side by side. The clean-clone CI run
+   of commit 7d6870b then took 28.6 minutes: the unit tests 9.0 beside the sign-off, and signoff/piekick.toml
+   20.5 for its spec check and 8.1 for its faults.
 
 Crossed corners
 ---------------
@@ -470,12 +472,18 @@ Pump form
    so the model uses the measured load line, linear between levels.
 
 Stage charge
-   vpump charges more than the 20 pF output capacitor. Each stage node rises by its
-   share k/N of vpump, and the charge for stage k passes the k diodes before it, which adds
-   C sum(k^2) / (N (N + 1)) = 16.6 pF at the output for 12 stages of 4 pF. The front-end deck ramps vpump
-   at 5 V/ms after its levels and takes the charged capacitance from the current that the ramp draws off the
-   static line: 38.7 pF at tt. With 20 pF the model trips at 0.094 ms against 0.146 ms with the ramp's figure,
-   and the coldstart bench trips at 0.16 ms.
+   vpump charges more than the 20 pF output capacitor. Each stage node rises by its share k/N of vpump, and
+   the charge for stage k passes the k diodes before it, which adds C sum(k^2) / (N (N + 1)), or 16.6 pF for
+   12 stages of 4 pF, at the output. The front-end deck ramps vpump at 5 V/ms after its levels and takes the
+   charged capacitance from the current that the ramp draws off the static line: 38.6 pF at tt. With 20 pF
+   the model trips at 0.094 ms against 0.147 ms with the ramp's figure, and the coldstart bench trips at
+   0.16 ms.
+
+   The first ramp ran from 0.3 to 1.3 V and was read between 0.7 and 1.2 V. At fast_hot the clamp's knee
+   lies near 1.2 V, between the 1.1 and 1.3 V levels, so the static line there was an interpolation across
+   the knee and the charged capacitance came out at 20.8 pF, less than the output capacitor alone. The ramp
+   now runs from 0.1 to 1.1 V and is read between 0.5 and 1.0 V, under the knee at every corner, which gives
+   32.5 pF at fast_hot (capacitors low), 38.6 pF at tt and 42.0 pF at slow_cold (capacitors high).
 
 Averaging on the solver's time grid
    The first look at the starter with vpump forced gave a supply of 1.7 uA at 1.0 V, ten times the run_current

@@ -180,11 +180,12 @@ reason there is none) and the test or run that covers it. No limit of the specif
    * - M2
      - vpump charges more than the 20 pF output capacitor. Each stage node rises by its share of vpump, and its
        charge passes every diode before it, so the stages add C sum(k^2) / (N (N + 1)), 16.6 pF for 12 stages
-       of 4 pF. With the 20 pF output capacitor alone the model at tt trips at 0.094 ms, against 0.146 ms
+       of 4 pF. With the 20 pF output capacitor alone the model at tt trips at 0.094 ms, against 0.147 ms
        with the stages and 0.16 ms on the transistors (coldstart bench).
      - serious
      - The front-end deck ramps vpump at 5 V/ms and takes the charged capacitance from the current that the
-       ramp draws off the static line (38.7 pF at tt against 20 + 16.6 pF by the argument above).
+       ramp draws off the static line below the clamp's knee (38.6 pF at tt against 20 + 16.6 pF by the
+       argument above).
      - model bench; ``test_frontend_figures_of_a_known_front_end`` and ``test_stage_charge``.
    * - M3
      - A ten-times slip in the timing capacitor or the switch width cannot move model_startup past 5 ms. The

@@ -49,7 +49,7 @@ Figures from `signoff run` on signoff/piekick.toml, worst over temperature and m
 | stop_current | <= 200 nA | 71.67 |  |  | extracted dickson, esro; schematic aux, csro, monitor | pass |
 | stress_1v8 | <= 1.95 V at 200 mV | 1.611 | 1.901 | 1.369 | extracted dickson, esro; schematic aux, csro, monitor | pass |
 | stress_native | <= 3.6 V at 200 mV | 1.468 | 1.415 | 1.336 | extracted dickson, esro; schematic aux, csro, monitor | pass |
-| model_startup | <= 5 ms | 0.1471 | 0.1939 | 0.08577 | model, from block runs (extracted dickson, esro; schematic aux, csro, monitor) | pass |
+| model_startup | <= 5 ms | 0.1467 | 0.1909 | 0.1124 | model, from block runs (extracted dickson, esro; schematic aux, csro, monitor) | pass |
 | model_agreement | <= 20 % | 0.7711 |  |  | model, from block runs (extracted dickson, esro; schematic aux, csro, monitor) | pass |
 
 Own rows at crossed corners (signoff/crossed.toml, 16 mismatch samples where the row has them):
@@ -61,8 +61,10 @@ Own rows at crossed corners (signoff/crossed.toml, 16 mismatch samples where the
 | clamp_leak_crossed | <= 50 nA |  |  | 46.68 | extracted | pass |
 <!-- end of results -->
 
-The tables above come from `signoff run` on signoff/piekick.toml and signoff/crossed.toml in the working
-tree of the commit that added them. The open items and their reasons are in signoff/pending. Every row of the
+The tables above come from the clean-clone CI run of commit 7d6870b (`.ci/run` with an empty HOME), which
+took 29 minutes on 8 cores: the unit tests (99 passed, 9 minutes) ran beside the four `signoff run`s, and the
+spec check of signoff/piekick.toml took 20 minutes and its faults check 8. The open items and their reasons
+are in signoff/pending. Every row of the
 specification is met at every corner with the core extracted, and signoff/piekick.toml signs off. The start-up
 model (model bench) gives 0.15 ms at tt, 0.19 ms at slow_cold and 0.11 ms at fast_hot from a 100 mV step, and
 its rail current at 600 mV agrees with the chain's within 1% at tt. Of the own rows, the monitor's rising trip

@@ -91,7 +91,7 @@ Figures from `signoff run` on signoff/piekick.toml, worst over temperature and m
 | stop_current | <= 200 nA | 71.67 |  |  | 71.67 | 71.67 | extracted dickson, esro; schematic aux, csro, monitor | pass |
 | stress_1v8 | <= 1.95 V at 200 mV | 1.611 | 1.901 | 1.369 | 1.369 | 1.901 | extracted dickson, esro; schematic aux, csro, monitor | pass |
 | stress_native | <= 3.6 V at 200 mV | 1.468 | 1.415 | 1.336 | 1.336 | 1.468 | extracted dickson, esro; schematic aux, csro, monitor | pass |
-| model_startup | <= 5 ms | 0.1471 | 0.1939 | 0.08577 | 0.08577 | 0.1939 | model, from block runs (extracted dickson, esro; schematic aux, csro, monitor) | pass |
+| model_startup | <= 5 ms | 0.1467 | 0.1909 | 0.1124 | 0.1124 | 0.1909 | model, from block runs (extracted dickson, esro; schematic aux, csro, monitor) | pass |
 | model_agreement | <= 20 % | 0.7711 |  |  | 0.7711 | 0.7711 | model, from block runs (extracted dickson, esro; schematic aux, csro, monitor) | pass |
 
 Own rows at crossed corners (signoff/crossed.toml, 16 mismatch samples where the row has them):
@@ -102,6 +102,9 @@ Own rows at crossed corners (signoff/crossed.toml, 16 mismatch samples where the
 | hysteresis_crossed | 50 to 150 mV | 67.82 | 69.79 |  | 67.82 | 80.78 | schematic | pass |
 | clamp_leak_crossed | <= 50 nA |  |  | 46.68 | 46.68 | 46.68 | extracted | pass |
 <!-- end of results -->
+
+Both tables come from the clean-clone CI run of commit 7d6870b (`.ci/run`, 29 minutes on 8 cores), as do the
+model's parameters and the monitor plot below.
 
 ## Typical start-up
 
@@ -172,14 +175,14 @@ agreement run (row model_agreement). The packet charge is measured at 400 and 76
 | pump current at 0.1 V | frontend | nA | 331.8 | 290.5 | 402.4 |
 | pump current at 1.3 V | frontend | nA | 271 | 234 | -686.2 |
 | R_T from equation 12 | frontend | Mohm | 6.704 | 7.141 | 6.373 |
-| capacitance charged by vpump | frontend | pF | 38.72 | 42.87 | 20.78 |
+| capacitance charged by vpump | frontend | pF | 38.58 | 42.04 | 32.49 |
 | ring release | starter | V | 0.8 | 0.85 | 0.7 |
-| vpump with the ring running | starter, frontend | V | 1.347 | 1.7 | 1.107 |
+| vpump with the ring running | starter, frontend | V | 1.347 | >= 1.7 | 1.107 |
 | ring frequency there | starter | kHz | 128.4 | 99.47 | 168.1 |
 | packet charge there, rail at 600 mV | starter | nC | 0.175 | 0.2808 | 0.09274 |
 | monitor current at 550 mV | monitor | nA | 38.65 | 24.3 | 89.4 |
 | rising trip | monitor | mV | 684.5 | 666.2 | 699.6 |
-| start-up time | model | ms | 0.1471 | 0.1939 | 0.08577 |
+| start-up time | model | ms | 0.1467 | 0.1909 | 0.1124 |
 <!-- end of model parameters -->
 
 A negative pump current is the clamp sinking more than the pump gives (fast_hot from about 1.2 V). Where vpump
