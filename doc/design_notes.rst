@@ -501,9 +501,9 @@ Packet charge
    The packet charge falls with the rail, from 0.234 nC at 400 mV to 0.161 nC at 760 mV (vpump at 1.0 V). The
    coil lets its current down across the rail plus the diode less the input, so Q = E / (rail + Vx). Fitted
    through the two charges, Vx comes out at 0.36 to 0.39 V at every running level, near the diode drop less
-   the 100 mV input,
-   so the form holds. A straight line through the same two points would put the charge at 600 mV 6% higher.
-   The agreement run at 600 mV then gave 22.3 uA on the chain against 22.5 uA from the model (1.2%).
+   the 100 mV input, so the form holds. A straight line through the same two points would put the charge at 600 mV 6% higher.
+   In the clean-clone CI run of commit 7d6870b the chain held at 600 mV gave 22.26 uA against 22.43 uA from
+   the model (0.77%), with the ring at 127.8 kHz against 128.4 kHz.
 
 Start from 60 mV
    ``make sweeps`` finds no start from 60 mV at the tt and slow_cold corners at 0 and 27 C. The model's vpump

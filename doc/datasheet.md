@@ -113,7 +113,7 @@ model's parameters and the monitor plot below.
 The plot comes from `make startup` (tools/startup.py), which runs the coldstart bench at tt from a 100 mV step
 (esro and dickson extracted, the other cells schematic) and the model bench at the same corner, and draws the
 model's vpump and rail over the transistors' (dashed). The ESRO builds up from the seeded noise in about 15 us,
-vpump rises at about 7 V/ms, the ring starts near 0.8 V of vpump, a few packets lift the rail,
+vpump rises at about 7 V/ms at first, the ring starts near 0.8 V of vpump, a few packets lift the rail,
 and the monitor stops the ring. results/startup/README gives both start-up times and their difference.
 
 ## ESRO
