@@ -285,7 +285,10 @@ def report(p, result):
     running = model.running_vpump(p)
     top = max(p.pump_v[-1], p.starter_v[-1])
     where = "nowhere" if running is None else (f"at {top:.3g} V or above" if running >= top else f"at {running:.3g} V")
-    print(f"* starter: ring runs from {model.release(p):.3g} V; vpump settles {where} while it runs")
+    if math.isfinite(model.release(p)):
+        print(f"* starter: ring runs from {model.release(p):.3g} V; vpump settles {where} while it runs")
+    else:
+        print("* starter: the ring runs at no vpump level")
     if result.started:
         print(f"* start-up: ESRO {p.t_esro * 1e6:.3g} us, ring released at {result.t_release * 1e3:.3g} ms, "
               f"trip at {result.t_startup * 1e3:.3g} ms")
@@ -305,7 +308,8 @@ def main():
     post.emit("model_started", 1.0 if result.started else 0.0)
     # a chain that never trips is given the horizon, with model_started = 0 beside it
     post.emit("t_startup_ms", 1e3 * (result.t_startup if result.started else model.HORIZON))
-    post.emit("vpump_release_v", model.release(p))
+    if math.isfinite(model.release(p)):
+        post.emit("vpump_release_v", model.release(p))
 
     if agreement_here():
         vpump = model.running_vpump(p)

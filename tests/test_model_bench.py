@@ -199,3 +199,19 @@ def test_frontend_figures_of_an_esro_still_growing():
     waves, windows, ramp = frontend_waves(currents, 38e-12, tau=400e-6)
     with pytest.raises(MeasureError, match="still moves"):
         bench.frontend_figures(waves, windows, ramp, 32e-12)
+
+
+def test_a_chain_that_never_starts_gives_the_horizon(monkeypatch, tmp_path, capsys):
+    from test_model import flat
+    still = flat(ring_f=(0.0, 0.0, 0.0), packet_energy=(0.0, 0.0, 0.0), packet_offset=(0.0, 0.0, 0.0))
+    monkeypatch.setattr(bench, "parameters", lambda where, vin: still)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "0.1")
+    monkeypatch.setenv("SIGNOFF_TEMP", "0")
+    monkeypatch.setenv("SIGNOFF_CORNER", "slow_cold")
+    bench.main()
+    printed = capsys.readouterr().out
+    assert "model_started = 0" in printed
+    assert "t_startup_ms = 100" in printed
+    assert "vpump_release_v" not in printed and "rail_current_error_pct" not in printed
+    assert (tmp_path / "parameters.json").is_file()
