@@ -162,12 +162,19 @@ def frontend_figures(waves, windows, ramp, c2):
         levels.append(level)
         currents.append(measure.average(t, current, start, stop))
 
+    # stage charge: the rising ramp draws C dV/dt from the static line
+    start, stop, length = PUMP_RAMP
+    rate = (stop - start) / length
+    low, high = (ramp[0] + (v - start) / rate for v in RAMP_FIT)
+    ramped = measure.average(t, current, low, high)
+    static = np.mean([np.interp(v, levels, currents) for v in np.linspace(*RAMP_FIT, 11)])
+    found = {"c2": c2, "pump_v": tuple(levels), "pump_i": tuple(currents), "c_pump": (static - ramped) / rate}
+
     first = windows[0][2]
     early = t <= first
     heights = post.cycle_heights(t[early], waves["v(g1)"][early], 0.0)
-    found = {"c2": c2, "pump_v": tuple(levels), "pump_i": tuple(currents)}
     if heights.size < 20 or heights[-10:].mean() < 0.05:
-        found.update(f_esro=0.0, v_phi=0.0, t_esro=math.inf, c_pump=1.0)
+        found.update(f_esro=0.0, v_phi=0.0, t_esro=math.inf)
         return found
     result = measure.swing(t[early], waves["v(g1)"][early], cycles=20)
     if not result["steady"]:
@@ -178,14 +185,6 @@ def frontend_figures(waves, windows, ramp, c2):
     edges = measure.crossings(t[early], waves["v(g1)"][early], middle, "rise")
     grown = np.nonzero(heights >= SWING_SHARE * result["vpp"])[0]
     found["t_esro"] = float(edges[grown[0] + 1]) if grown.size else math.inf
-
-    # stage charge: the rising ramp draws C dV/dt from the static line
-    start, stop, length = PUMP_RAMP
-    rate = (stop - start) / length
-    low, high = (ramp[0] + (v - start) / rate for v in RAMP_FIT)
-    ramped = measure.average(t, current, low, high)
-    static = np.mean([np.interp(v, levels, currents) for v in np.linspace(*RAMP_FIT, 11)])
-    found["c_pump"] = (static - ramped) / rate
     return found
 
 

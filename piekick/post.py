@@ -50,6 +50,17 @@ def spice_number(word):
     return float(match[1]) * scale.get((match[2] or "").lower(), 1.0)
 
 
+def run_sim(bench, corner, out, at=None, config="signoff/piekick.toml"):
+    """One `signoff sim` of a bench into its own folder; its exit code and everything it printed."""
+    import subprocess
+
+    command = ["signoff", "sim", config, bench, "--corner", corner, "--out", str(out)]
+    if at:
+        command += ["--at", at]
+    done = subprocess.run(command, cwd=Path(__file__).resolve().parents[1], capture_output=True, text=True)
+    return done.returncode, done.stdout + done.stderr
+
+
 def sim_figures(text, bench):
     """Figures of the first run that `signoff sim` prints as "BENCH CORNER: name=value, name=value"."""
     line = re.search(rf"(?m)^{re.escape(bench)} [^:]+: (.*)$", text)

@@ -57,10 +57,12 @@ def test_frontend_figures_of_a_known_front_end():
 
 def test_frontend_figures_of_a_still_esro():
     currents = {level: 0.0 for level in bench.PUMP_LEVELS}
-    waves, windows, ramp = frontend_waves(currents, 0.0)
+    waves, windows, ramp = frontend_waves(currents, 20e-12)
     waves["v(g1)"] = 1e-4 * np.sin(2 * np.pi * 500e3 * waves["time"])
     found = bench.frontend_figures(waves, windows, ramp, 32e-12)
     assert found["t_esro"] == float("inf") and found["v_phi"] == 0.0
+    # the output capacitor is still measured from the ramp
+    assert found["c_pump"] == pytest.approx(20e-12, rel=0.02)
 
 
 # starter

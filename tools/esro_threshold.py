@@ -5,7 +5,6 @@ import argparse
 import csv
 import math
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -48,14 +47,10 @@ def condition(row, width, c2, frequency, parameters):
 
 
 def simulate(vdd):
-    out = ROOT / "build" / "esro_threshold" / f"vdd_{vdd}"
-    done = subprocess.run(["signoff", "sim", "signoff/piekick.toml", "esro", "--corner", "tt", "--at", f"vdd={vdd}",
-                           "--out", str(out)], cwd=ROOT, capture_output=True, text=True)
-    text = done.stdout + done.stderr
     sys.path.insert(0, str(ROOT))
-    from piekick.post import sim_figures
-    values = sim_figures(text, "esro")
-    return values, text
+    from piekick.post import run_sim, sim_figures
+    _, text = run_sim("esro", "tt", ROOT / "build" / "esro_threshold" / f"vdd_{vdd}", at=f"vdd={vdd}")
+    return sim_figures(text, "esro"), text
 
 
 def main():

@@ -2,7 +2,6 @@
 """Full transistor start-up at typical against the start-up model at the same corner (make startup)."""
 
 import argparse
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -10,18 +9,16 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from piekick import measure, model  # noqa: E402
-from piekick.post import sim_figures  # noqa: E402
+from piekick.post import run_sim, sim_figures  # noqa: E402
 
 AGREEMENT_PCT = 25.0
 
 
 def signoff_sim(bench, corner, vdd, out):
-    command = ["signoff", "sim", "signoff/piekick.toml", bench, "--corner", corner, "--at", f"vdd={vdd}", "--out", str(out)]
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    text = done.stdout + done.stderr
+    code, text = run_sim(bench, corner, out, at=f"vdd={vdd}")
     # --at moves every row of the bench to this input, so only the run's own line is kept
     line = "".join(row + "\n" for row in text.splitlines() if row.startswith(f"{bench} "))
-    return done.returncode, line, text
+    return code, line, text
 
 
 def main():

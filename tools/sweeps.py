@@ -4,7 +4,6 @@
 import argparse
 import csv
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -12,6 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from piekick import model, model_bench  # noqa: E402
+from piekick.post import run_sim  # noqa: E402
 from piekick.measure import MeasureError  # noqa: E402
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
@@ -22,13 +22,11 @@ INPUTS_MV = tuple(range(50, 201, 10))
 def block_runs(corner, temperature, out):
     """The model bench at one corner and temperature, at the corner's 100 mV input."""
     folder = out / f"{corner}_{temperature}"
-    command = ["signoff", "sim", "signoff/piekick.toml", "model", "--corner", corner, "--at", f"temp={temperature}",
-               "--out", str(folder)]
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    _, text = run_sim("model", corner, folder, at=f"temp={temperature}")
     runs = sorted(folder.glob("spec/model/*/parameters.json"))
     if len(runs) != 1:
         raise MeasureError(f"{corner} at {temperature} C: the model bench left {len(runs)} parameter files\n"
-                           + done.stdout[-2000:] + done.stderr[-2000:])
+                           + text[-4000:])
     return runs[0].parent
 
 
