@@ -505,6 +505,16 @@ Packet charge
    In the clean-clone CI run of commit 7d6870b the chain held at 600 mV gave 22.26 uA against 22.43 uA from
    the model (0.77%), with the ring at 127.8 kHz against 128.4 kHz.
 
+Model bench measurement faults
+   Three faults in the bench's own measurement were mended. The first was found by its test: the ESRO's
+   build-up compared the mean swing of two halves of 20 cycles, and an envelope growing with a 400 us time
+   constant still passed as steady (about 4.7% against the 5% bound, by hand), so it now compares two halves
+   of 40 cycles. The other two were found on reading the bench again, and change no kept figure, since no
+   kept run has a still ESRO or a ring that runs at no level. When the ring ran at no starter level, the bench stopped with an error while printing
+   the release level, and a chain that never starts lost its start-up figure with it, so the release level is
+   now printed only where there is one. With a still ESRO the bench wrote a placeholder of 1 F for the charged
+   capacitance, and it now measures that capacitance from the ramp in every case.
+
 Start from 60 mV
    ``make sweeps`` finds no start from 60 mV at the tt and slow_cold corners at 0 and 27 C. The model's vpump
    stalls at 0.78 to 0.82 V, where the held starter draws what the pump gives, just under the level at which

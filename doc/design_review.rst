@@ -171,8 +171,9 @@ reason there is none) and the test or run that covers it. No limit of the specif
      - coldstart bench, with t_trip_ms printed.
    * - M1
      - The reference's Thevenin pump (equations 11 to 13, R_T from equation 12) does not describe the built pump.
-       At tt and 100 mV, equation 12 gives R_T = 6.7 Mohm, while the measured output falls only from 338 to
-       267 nA between 0.1 and 1.3 V (a slope of 17 Mohm), and the clamp takes over above 1.4 V.
+       At tt and 100 mV, equation 12 gives R_T = 6.7 Mohm, while the measured output falls only from 332 to
+       271 nA between 0.1 and 1.3 V (a slope of 19 Mohm), and the clamp takes over above 1.4 V (model bench,
+       clean-clone CI run).
      - serious
      - The model takes the pump as its measured load line at nine vpump levels from 0.1 to 1.7 V, linear
        between them, and prints R_T beside the line's slope in its log.

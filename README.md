@@ -74,11 +74,12 @@ at the fs, 70 C crossing misses 600 mV with mismatch (584 mV worst of 16 samples
 coldstart bench, 9% apart (results/startup/). `make sweeps` runs the model from 50 to 200 mV at 0, 27 and 70 C
 at each corner (results/sweeps/). It finds no start from 50 mV anywhere and none from 60 mV at the tt and
 slow_cold corners at 0 and 27 C, where vpump stalls just under the level at which the ring runs steadily. On
-transistors at tt and 60 mV the ring fires single pulses 140 us apart and the rail creeps to 0.35 V in 1.2 ms,
+transistors at tt and 60 mV (the coldstart deck run for 1.2 ms in a scratch configuration, core extracted) the ring fires single pulses 140 us apart and the rail creeps to 0.35 V in 1.2 ms,
 so the model misses that slow start (signoff/pending, start_60mv_model).
 
 The esro bench prints the simulated frequency beside f0 = 1/(2 pi sqrt(C2 L1 (K+1))), with C2 taken from a
-small-signal probe on g1 at the operating point. At 60 mV, with the core extracted, the simulation gives
+small-signal probe on g1 at the operating point. At 60 mV, with the core extracted (esro bench in the
+clean-clone CI run), the simulation gives
 532 kHz against 544 kHz at tt, 507 against 515 kHz at slow_cold and 556 against 576 kHz at fast_hot, so the
 formula is 2 to 4% high. The start condition of the reference (Sinha and Schneider, Section 4, condition 10),
 with the native's gms/gmd from tables/native_gms_gmd.csv at the ESRO's 0.6 um length, a slope factor of 1.3

@@ -57,7 +57,7 @@ layout, the schematic or the start-up model, and names the run that made it.
 
 The board model is benches/board.spice. Its coil resistances were set from the ESRO frequency on the esro bench
 (533 kHz at tt and 60 mV, core extracted) and the ring frequency on the aux bench (124 kHz at tt before the
-pump change). The ring now runs at 135 kHz on the aux bench at tt, 8% away, inside the 20% that the board
+pump change). The ring now runs at 135 kHz on the aux bench at tt (clean-clone CI run, starter schematic), 8% away, inside the 20% that the board
 allows before its resistances must be set again.
 
 The specification allows three off-chip inductors, and Piekick needs five. Each ESRO stage has its own drain
@@ -128,7 +128,8 @@ its figures. The phase swing is 160 mV peak to peak at 20 mV, 587 mV at 60 mV, 7
 
 The ESRO frequency follows equation 9 of the reference (Sinha and Schneider, Section 4),
 f0 = 1/(2 pi sqrt(C2 L1 (K+1))) with K = L2/L1, where C2 is the capacitance at each gate with the pump
-attached. The esro bench takes C2 from a small-signal probe on g1. At 60 mV with the core extracted the
+attached. The esro bench takes C2 from a small-signal probe on g1. At 60 mV with the core extracted (esro bench in the
+clean-clone CI run) the
 simulation gives 532 kHz against 544 kHz at tt, 507 against 515 kHz at slow_cold and 556 against 576 kHz at
 fast_hot, so the formula is 2 to 4% high. The start condition of the reference (condition 10), with the
 native's gms/gmd from tables/native_gms_gmd.csv at the ESRO's 0.6 um length, a slope factor of 1.3 and Q of
@@ -144,8 +145,8 @@ piekick/model.py describes start-up in three steps, with parameters that the mod
    starting from its 20 mV seed.
 2. vpump charges the capacitance C_p against the starter: dvpump/dt = (I_pump(vpump) - I_starter(vpump)) / C_p.
    I_pump is the pump's load line, measured with vpump forced at nine levels from 0.1 to 1.7 V. The reference's
-   Thevenin form (equations 11 to 13) does not describe this pump, whose output falls by only 71 nA from 0.1 to
-   1.3 V where R_T of equation 12 (6.7 Mohm at tt) would drop 180 nA, so the model uses the line. C_p is the
+   Thevenin form (equations 11 to 13) does not describe this pump, whose output falls by only 61 nA from 0.1 to
+   1.3 V where R_T of equation 12 (6.7 Mohm at tt) would drop 180 nA (model bench at tt, clean-clone CI run), so the model uses the line. C_p is the
    output capacitor plus the charge that the stages take as they rise with vpump, measured from a ramp.
    I_starter is the held starter until the ring runs, then the running one, both measured with vpump forced.
 3. Once vpump passes the level at which the ring runs, each packet puts Q = E / (rail + Vx) into the hold
@@ -224,7 +225,7 @@ signoff/pending lists every item that is not met, and CI prints it. In short:
 | Three off-chip inductors | five used | the two-stage ESRO needs four coils, as explained under Off-chip parts |
 | First packet of 0.45 nC (plan) | the packet that crosses the trip at slow_cold and 200 mV lifts the rail from 0.6 to 1.41 V | a fixed pulse width cannot meet this and the 1.0 mA peak together; lx stays at 1.90 V, under the 1.95 V row |
 | Packet peak of 1.0 mA (plan) | 0.74 mA at fast_hot and 100 mV | as above; aux_current is met there |
-| Pump load of 0.4 uA (plan) | 0.27 uA at 0.9 V at slow_cold | the 4 pF pump covers the starter's 0.16 uA, not the plan's budget |
+| Pump load of 0.4 uA (plan) | 0.24 uA at 0.9 V at slow_cold (model bench, CI run) | the 4 pF pump covers the starter's 0.10 uA there, not the plan's budget |
 | Stage capacitors of 10 to 20 pF (plan) | 4 pF | the plan assumed a Thevenin pump, and the measured load line replaces that budget |
 | Cold start from 50 mV (stretch) | rail at 0.2 mV after 0.4 ms | vpump reaches only 0.37 V, so the starter never runs |
 | Start-up from 60 mV | model: no start at the tt and slow_cold corners at 0 and 27 C; transistors at tt: rail at 0.35 V after 1.2 ms, still rising | the model's vpump stalls just under the level at which the ring runs steadily, while on transistors the ring fires once every 140 us with vpump at 0.65 V; no row names start-up at 60 mV |
