@@ -510,10 +510,11 @@ Model bench measurement faults
    build-up compared the mean swing of two halves of 20 cycles, and an envelope growing with a 400 us time
    constant still passed as steady (about 4.7% against the 5% bound, by hand), so it now compares two halves
    of 40 cycles. The other two were found on reading the bench again, and change no kept figure, since no
-   kept run has a still ESRO or a ring that runs at no level. When the ring ran at no starter level, the bench stopped with an error while printing
-   the release level, and a chain that never starts lost its start-up figure with it, so the release level is
-   now printed only where there is one. With a still ESRO the bench wrote a placeholder of 1 F for the charged
-   capacitance, and it now measures that capacitance from the ramp in every case.
+   kept run has a still ESRO or a ring that runs at no level. When the ring ran at no starter level, the
+   bench stopped with an error while printing the release level, and a chain that never starts lost its
+   start-up figure with it, so the release level is now printed only where there is one. With a still ESRO
+   the bench wrote a placeholder of 1 F for the charged capacitance, and it now measures that capacitance
+   from the ramp in every case.
 
 Start from 60 mV
    ``make sweeps`` finds no start from 60 mV at the tt and slow_cold corners at 0 and 27 C. The model's vpump
