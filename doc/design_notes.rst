@@ -457,6 +457,50 @@ Stress at 200 mV (stress bench)
    against the 1.9 V of clamp_hold (slow_cold: 1.781 V), and no 1.8 V device sees more than 1.863 V. Both
    pass, so neither crossing has a row of its own.
 
+Bottom of the generator range
+-----------------------------
+
+Pump load line at 60 and 50 mV
+   The starter's budget at the bottom of the range comes from the pump, so the front end's output was
+   measured before the starter was sized. The pump_line bench runs the extracted ESRO and pump with vpump
+   forced in falling levels from 1.0 to 0.4 V (100 us a level, read over the last 30 us, as the model bench
+   does) at the three corners and at the four crossings of sf and fs at 0 and 70 C with high passives
+   (``signoff sim signoff/crossed.toml pump_line --at vdd=0.06,0.05`` on a scratch configuration with all
+   seven corners). Pump output in nA:
+
+   =========  =====  =====  =====  =====  =====  =====  =====  ===========
+   60 mV      1.0 V  0.9 V  0.8 V  0.7 V  0.6 V  0.5 V  0.4 V  Phase at 0.6
+   =========  =====  =====  =====  =====  =====  =====  =====  ===========
+   tt         48     61     69     72     71     74     72     0.58 V
+   slow_cold  0      23     36     43     43     44     46     0.59 V
+   fast_hot   67     89     92     103    100    110    107    0.57 V
+   sf_cold    72     86     92     95     94     98     101    0.58 V
+   sf_hot     53     89     102    107    111    115    118    0.57 V
+   fs_cold    -1     2      18     28     31     34     36     0.57 V
+   fs_hot     15     38     47     53     54     55     57     0.57 V
+   =========  =====  =====  =====  =====  =====  =====  =====  ===========
+
+   =========  =====  =====  =====  =====  =====  =====  =====  ===========
+   50 mV      1.0 V  0.9 V  0.8 V  0.7 V  0.6 V  0.5 V  0.4 V  Phase at 0.6
+   =========  =====  =====  =====  =====  =====  =====  =====  ===========
+   tt         -5     16     29     36     37     39     41     0.54 V
+   slow_cold  -1     -1     0      0      7      14     18     0.52 V
+   fast_hot   26     46     56     61     63     67     69     0.53 V
+   sf_cold    16     40     49     54     54     56     59     0.54 V
+   sf_hot     1      43     57     64     66     69     72     0.53 V
+   fs_cold    -1     0      0      0      0      2      7      0.49 V
+   fs_hot     -7     -4     0      12     20     24     27     0.52 V
+   =========  =====  =====  =====  =====  =====  =====  =====  ===========
+
+   Below about 0.7 V the output hardly depends on vpump, because the ESRO hands the pump a fixed power at
+   the bottom of the range. fs at 0 C is the weakest point by far: the kit gives the native its highest
+   threshold there, and the pump gives 28 to 36 nA from 0.7 to 0.4 V and nothing above 0.9 V, against 43
+   nA at slow_cold and 72 nA at tt. The starter is therefore sized at fs, 0 C. With 70% of the pump's
+   output allowed, the running starter may draw about 20 nA at 0.7 V there, everything included. The
+   switch's gate alone (about 0.6 pF) costs C V f, 55 nA at 0.7 V and 130 kHz, so the ring must slow down
+   at a low vpump. At 50 mV the pump gives almost nothing at fs, 0 C and at slow_cold above 0.6 V, so the
+   stretch row at 50 mV can only be met at typical.
+
 Start-up model
 --------------
 
