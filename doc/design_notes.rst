@@ -501,6 +501,11 @@ Pump load line at 60 and 50 mV
    at a low vpump. At 50 mV the pump gives almost nothing at fs, 0 C and at slow_cold above 0.6 V, so the
    stretch row at 50 mV can only be met at typical.
 
+   With the first-phase starter as load, the whole chain's esro bench at fs, 0 C and 60 mV (extracted ESRO
+   and pump, schematic starter, ``signoff sim`` on the same scratch configuration) ended its 0.8 ms at a
+   vpump of 0.45 V, with 562 mV of phase swing at 504 kHz. That starter draws what the pump gives long
+   before its ring runs steadily, so vpump settles far under the 0.58 to 0.66 V of the locked corners.
+
 Start-up model
 --------------
 
