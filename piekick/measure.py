@@ -180,6 +180,20 @@ def stop_low_below(t, rail, stop, trip):
     return float(stop[below].max()) if below.any() else 0.0
 
 
+# forced levels
+
+def plateaus(t, v, tolerance=1e-3, shortest=20e-6):
+    """(start, end, level) of every stretch of at least shortest over which v stays within tolerance of its first value."""
+    t, v = _checked(t, v)
+    found, start = [], 0
+    for index in range(1, v.size + 1):
+        if index == v.size or abs(v[index] - v[start]) > tolerance:
+            if t[index - 1] - t[start] >= shortest:
+                found.append((float(t[start]), float(t[index - 1]), float(np.median(v[start:index]))))
+            start = index
+    return found
+
+
 # packets
 
 def pulses(t, gate, level):

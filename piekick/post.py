@@ -156,6 +156,12 @@ def aux(where):
     # the first packet starts from the bench's own set-up, so it is left out
     last = packets[-10:]
     end = last[-1]["start"] + (last[-1]["start"] - last[-2]["start"])
+    # vpump must hold still across those packets, or the run was too short for the pump
+    start, stop = last[0]["start"], min(end, t[-1])
+    vpump = waves["v(xchip.vpump)"]
+    halves = [measure.average(t, vpump, start, 0.5 * (start + stop)), measure.average(t, vpump, 0.5 * (start + stop), stop)]
+    if abs(halves[1] - halves[0]) > SETTLED_FRACTION * abs(halves[1]):
+        raise MeasureError("vpump moves by more than 2% across the last ten packets")
     emit("i_rail_ua", 1e6 * measure.average(t, current, last[0]["start"], min(end, t[-1])))
     emit("q_packet_nc", 1e9 * float(np.mean([packet["charge"] for packet in last])))
     emit("ring_khz", 1e-3 * (len(last) - 1) / (last[-1]["start"] - last[0]["start"]))
@@ -253,6 +259,71 @@ def csro_startup(where):
         emit(f"r1_min_{run}_v", float(waves["v(xcsro.r1)"][stopped].min()))
 
 
+RUN_PERIODS = 3
+RUN_HIGH = 0.9
+PUMP_WINDOW = 30e-6
+
+
+def _level_figures(t, vpump, gate, i_pump, i_starter, start, end, level):
+    """Whether the ring runs at one forced level, and the starter's and the pump's current there.
+
+    The starter's current is taken over whole ring periods when it runs, else over the level's second half.
+    """
+    inside = (t >= start) & (t <= end)
+    rises = measure.crossings(t[inside], gate[inside], 0.5 * level, "rise")
+    runs = rises.size >= RUN_PERIODS + 1 and gate[inside].max() >= RUN_HIGH * level
+    window = (rises[0], rises[-1]) if runs else (0.5 * (start + end), end)
+    return {"level": level, "runs": runs, "frequency": (rises.size - 1) / (rises[-1] - rises[0]) if runs else 0.0,
+            "i_starter": measure.average(t, i_starter, *window),
+            "i_pump": measure.average(t, i_pump, end - PUMP_WINDOW, end)}
+
+
+def starter_low(where):
+    waves = measure.read_table(where / "starter_low.txt")
+    t, vpump, gate = waves["time"], waves["v(vpump)"], waves["v(gate)"]
+    levels = measure.plateaus(t, vpump)
+    if len(levels) < 3:
+        raise MeasureError(f"only {len(levels)} vpump levels found, 3 needed")
+    if any(later[2] <= earlier[2] for earlier, later in zip(levels[:-1], levels[1:])):
+        raise MeasureError("the vpump levels must rise one after the other")
+    figures = [_level_figures(t, vpump, gate, waves["i_pump"], waves["i_starter"], *level) for level in levels]
+
+    # lowest level from which the ring runs at every level above
+    if not figures[-1]["runs"]:
+        raise MeasureError(f"the ring does not run at the top level of {figures[-1]['level']:.3g} V")
+    lowest = len(figures) - 1
+    while lowest > 0 and figures[lowest - 1]["runs"]:
+        lowest -= 1
+    running = figures[lowest]
+    if running["i_pump"] <= 0:
+        raise MeasureError(f"the pump gives no current at {running['level']:.3g} V")
+    emit("vpump_run_v", running["level"])
+    emit("i_starter_run_na", 1e9 * running["i_starter"])
+    emit("i_pump_run_na", 1e9 * running["i_pump"])
+    emit("starter_share", running["i_starter"] / running["i_pump"])
+    emit("f_ring_run_khz", 1e-3 * running["frequency"])
+
+    # loaded level: where the pump's surplus over the starter first turns negative going up
+    for below, above in zip(figures[:-1], figures[1:]):
+        surplus = (below["i_pump"] - below["i_starter"], above["i_pump"] - above["i_starter"])
+        if surplus[0] > 0 >= surplus[1]:
+            emit("vpump_loaded_v", below["level"] + surplus[0] / (surplus[0] - surplus[1])
+                 * (above["level"] - below["level"]))
+            break
+
+    # every pulse of the run against the pulses at the top level
+    pulses = measure.pulses(t, gate - 0.5 * vpump, 0.0)
+    top_start, top_end = levels[-1][:2]
+    at_top = [stop - start for start, stop in pulses if top_start <= start <= top_end]
+    if len(at_top) < RUN_PERIODS:
+        raise MeasureError(f"only {len(at_top)} whole pulses at the top level, {RUN_PERIODS} needed")
+    widest = max(stop - start for start, stop in pulses)
+    clamp = float(np.median(at_top))
+    emit("t_on_clamp_us", 1e6 * clamp)
+    emit("t_on_max_us", 1e6 * widest)
+    emit("width_ratio", widest / clamp)
+
+
 def monitor(where):
     waves = measure.read_table(where / "monitor.txt")
     t, rail, stop = waves["time"], waves["v(rail)"], waves["v(stop)"]
@@ -265,7 +336,8 @@ def monitor(where):
 
 
 BENCHES = {"esro": esro, "esro_block": esro_block, "chain": chain, "coldstart": coldstart, "aux": aux, "starter": starter,
-           "stress": stress, "monitor": monitor, "csro_startup": csro_startup}
+           "stress": stress, "monitor": monitor, "csro_startup": csro_startup,
+           "starter_low": starter_low}
 
 
 def main(argv=None):

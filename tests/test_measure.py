@@ -347,3 +347,28 @@ def test_ring_figures_refuse_a_dead_gate():
         measure.ring_figures(t, np.zeros_like(t), supply, end=t[-1])
     with pytest.raises(MeasureError):
         measure.ring_figures(t, gate[:-1], supply, end=t[-1])
+
+
+def test_plateaus_of_a_staircase():
+    t = np.arange(0, 300e-6, 50e-9)
+    v = np.where(t < 100e-6, 0.5, np.where(t < 101e-6, 0.5 + 0.1 * (t - 100e-6) / 1e-6, 0.6))
+    v = np.where(t < 10e-6, 0.5 * t / 10e-6, v)
+    found = measure.plateaus(t, v)
+    assert len(found) == 2
+    assert found[0][0] == pytest.approx(10e-6, abs=0.1e-6)
+    assert found[0][1] == pytest.approx(100e-6, abs=0.1e-6)
+    assert found[0][2] == pytest.approx(0.5)
+    assert found[1][0] == pytest.approx(101e-6, abs=0.1e-6)
+    assert found[1][2] == pytest.approx(0.6)
+
+
+def test_plateaus_skips_short_stretches():
+    t = np.arange(0, 100e-6, 50e-9)
+    v = np.floor(t / 10e-6) * 0.05
+    assert measure.plateaus(t, v, shortest=20e-6) == []
+    assert len(measure.plateaus(t, v, shortest=5e-6)) == 10
+
+
+def test_plateaus_refuses_a_garbled_signal():
+    with pytest.raises(MeasureError):
+        measure.plateaus([0, 1e-6], [0.5, float("nan")])

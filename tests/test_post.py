@@ -242,3 +242,142 @@ def test_esro_block_needs_c2(tmp_path):
     write_esro_run(tmp_path, c2_line="nothing here\n")
     with pytest.raises(MeasureError):
         post.esro_block(tmp_path)
+
+
+# starter at forced vpump levels
+
+def starter_low_folder(tmp_path, levels, extra_pulse=None, missing=None):
+    """vpump held at each (level, ring period or None, pulse width, starter nA, pump nA) for 200 us in turn.
+
+    extra_pulse (time, width) puts one more gate pulse in the run.
+    """
+    step = 50e-9
+    t = np.arange(0, 200e-6 * len(levels), step)
+    vpump, gate = np.zeros_like(t), np.zeros_like(t)
+    i_starter, i_pump = np.zeros_like(t), np.zeros_like(t)
+    for index, (level, period, width, starter, pump) in enumerate(levels):
+        start = 200e-6 * index
+        inside = (t >= start) & (t < start + 200e-6)
+        vpump[inside], i_starter[inside], i_pump[inside] = level, starter * 1e-9, pump * 1e-9
+        if period:
+            phase = np.mod(t - start - 5e-6, period)
+            gate[inside & (t >= start + 5e-6) & (phase < width)] = level
+    if extra_pulse:
+        when, width = extra_pulse
+        gate[(t >= when) & (t < when + width)] = np.interp(when, t, vpump)
+    columns = {"time": t, "v(vpump)": vpump, "v(gate)": gate, "i_pump": i_pump, "i_starter": i_starter}
+    names = [name for name in columns if name != missing]
+    rows = np.column_stack([columns[name] for name in names])
+    lines = [" ".join(names)] + [" ".join(f"{value:.9g}" for value in row) for row in rows]
+    (tmp_path / "starter_low.txt").write_text("\n".join(lines) + "\n")
+    return tmp_path
+
+
+LOW_LEVELS = [(0.5, None, 0, 12.0, 40.0), (0.6, 40e-6, 4e-6, 15.0, 30.0), (0.7, 20e-6, 4e-6, 20.0, 25.0),
+              (1.0, 10e-6, 4e-6, 60.0, 10.0), (1.5, 8e-6, 4e-6, 150.0, -50.0)]
+
+
+def printed_figures(capsys):
+    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", capsys.readouterr().out)}
+
+
+def test_starter_low_figures(tmp_path, capsys):
+    post.starter_low(starter_low_folder(tmp_path, LOW_LEVELS))
+    printed = printed_figures(capsys)
+    assert printed["vpump_run_v"] == pytest.approx(0.6)
+    assert printed["i_starter_run_na"] == pytest.approx(15.0, rel=1e-3)
+    assert printed["i_pump_run_na"] == pytest.approx(30.0, rel=1e-3)
+    assert printed["starter_share"] == pytest.approx(0.5, rel=1e-3)
+    assert printed["f_ring_run_khz"] == pytest.approx(25.0, rel=1e-3)
+    assert printed["t_on_clamp_us"] == pytest.approx(4.0, rel=0.01)
+    assert printed["width_ratio"] == pytest.approx(1.0, rel=0.01)
+    # surplus 5 nA at 0.7 V and -50 nA at 1.0 V
+    assert printed["vpump_loaded_v"] == pytest.approx(0.7 + 0.3 * 5 / 55, abs=1e-3)
+
+
+@pytest.mark.parametrize("when", [210e-6, 930e-6])
+def test_starter_low_widest_pulse_anywhere(tmp_path, capsys, when):
+    """A 9 us pulse counts whether it comes early, below the running level, or late."""
+    post.starter_low(starter_low_folder(tmp_path, LOW_LEVELS, extra_pulse=(when, 9e-6)))
+    assert printed_figures(capsys)["width_ratio"] == pytest.approx(9 / 4, rel=0.01)
+
+
+def test_starter_low_lowest_level_runs_at_every_level_above(tmp_path, capsys):
+    levels = list(LOW_LEVELS)
+    levels[2] = (0.7, None, 0, 20.0, 25.0)
+    post.starter_low(starter_low_folder(tmp_path, levels))
+    printed = printed_figures(capsys)
+    assert printed["vpump_run_v"] == pytest.approx(1.0)
+    assert printed["starter_share"] == pytest.approx(6.0, rel=1e-3)
+
+
+def test_starter_low_gate_must_reach_vpump(tmp_path):
+    folder = starter_low_folder(tmp_path, LOW_LEVELS)
+    text = (folder / "starter_low.txt").read_text().splitlines()
+    columns = np.array([[float(word) for word in line.split()] for line in text[1:]])
+    columns[:, 2] *= 0.8
+    (folder / "starter_low.txt").write_text(text[0] + "\n" + "\n".join(" ".join(f"{value:.9g}" for value in row)
+                                                                        for row in columns) + "\n")
+    with pytest.raises(MeasureError, match="does not run at the top level"):
+        post.starter_low(folder)
+
+
+def test_starter_low_refuses_a_pump_that_gives_nothing(tmp_path):
+    levels = list(LOW_LEVELS)
+    levels[1] = (0.6, 40e-6, 4e-6, 15.0, -30.0)
+    with pytest.raises(MeasureError, match="no current"):
+        post.starter_low(starter_low_folder(tmp_path, levels))
+
+
+def test_starter_low_refuses_a_missing_column(tmp_path):
+    with pytest.raises(KeyError):
+        post.starter_low(starter_low_folder(tmp_path, LOW_LEVELS, missing="i_pump"))
+
+
+def test_starter_low_refuses_a_garbled_file(tmp_path):
+    (tmp_path / "starter_low.txt").write_text((ROOT / "tests/cases/starter_low_garbled.txt").read_text())
+    with pytest.raises(MeasureError):
+        post.starter_low(tmp_path)
+
+
+# auxiliary stage
+
+def aux_folder(tmp_path, periods=20, vpump_slope=0.0, missing=None):
+    """10 us periods: a 4 us gate pulse, the coil ramping to 1 mA, then 100 uA into the rail for 1 us."""
+    t = np.arange(0, periods * 10e-6, 20e-9)
+    phase = np.mod(t, 10e-6)
+    gate = np.where((phase >= 1e-6) & (phase < 5e-6), 1.2, 0.0)
+    i_aux = np.where(gate > 0, 1e-3 * (phase - 1e-6) / 4e-6, 0.0)
+    i_rail = np.where((phase >= 5e-6) & (phase < 6e-6), 100e-6, 0.0)
+    vpump = 1.2 + vpump_slope * t
+    columns = {"time": t, "v(xchip.gate)": gate, "v(xchip.vpump)": vpump, "i_rail": i_rail, "i_aux": i_aux}
+    names = [name for name in columns if name != missing]
+    rows = np.column_stack([columns[name] for name in names])
+    lines = [" ".join(names)] + [" ".join(f"{value:.9g}" for value in row) for row in rows]
+    (tmp_path / "aux.txt").write_text("\n".join(lines) + "\n")
+    return tmp_path
+
+
+def test_aux_figures(tmp_path, capsys):
+    post.aux(aux_folder(tmp_path))
+    printed = printed_figures(capsys)
+    assert printed["i_rail_ua"] == pytest.approx(10.0, rel=0.01)
+    assert printed["q_packet_nc"] == pytest.approx(0.1, rel=0.01)
+    assert printed["ring_khz"] == pytest.approx(100, rel=0.01)
+    assert printed["i_peak_ma"] == pytest.approx(1.0, rel=0.01)
+
+
+def test_aux_refuses_a_vpump_still_rising(tmp_path):
+    # 10% over the 100 us of the last ten packets
+    with pytest.raises(MeasureError, match="vpump moves"):
+        post.aux(aux_folder(tmp_path, vpump_slope=1.2e3))
+
+
+def test_aux_needs_eleven_packets(tmp_path):
+    with pytest.raises(MeasureError, match="gate periods"):
+        post.aux(aux_folder(tmp_path, periods=10))
+
+
+def test_aux_refuses_a_missing_column(tmp_path):
+    with pytest.raises(KeyError):
+        post.aux(aux_folder(tmp_path, missing="v(xchip.vpump)"))
