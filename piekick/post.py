@@ -252,6 +252,10 @@ def csro_startup(where):
         emit(f"f_ring_{run}_khz", 1e-3 * running["frequency"])
         emit(f"i_supply_{run}_ua", 1e6 * running["current"])
         emit(f"vpump_{run}_v", float(np.mean(waves["v(vpump)"][(t >= running["start"]) & (t <= running["end"])])))
+        # every pulse from the ramp on, the first ones included
+        widths = [stop - start for start, stop in measure.pulses(t, gate - 0.5 * waves["v(vpump)"], 0.0)
+                  if start < asserted[0]]
+        emit(f"t_on_max_{run}_us", 1e6 * max(widths))
         stopped = t >= asserted[0]
         edges = measure.crossings(t, gate, GATE_LEVEL * gate.max(), "both")
         if edges.size and edges[-1] > asserted[0] + 1 / running["frequency"]:

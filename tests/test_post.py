@@ -198,6 +198,20 @@ def test_csro_startup_figures(tmp_path, capsys):
     assert float(printed["i_supply_fast_ua"]) == pytest.approx(0.2, rel=0.01)
 
 
+def test_csro_startup_widest_pulse_of_the_ramp(tmp_path, capsys):
+    folder = startup_folder(tmp_path)
+    text = (folder / "startup_slow.txt").read_text().splitlines()
+    rows = np.array([[float(word) for word in line.split()] for line in text[1:]])
+    # the first pulse 8.5 us wide, the rest 4.5 us
+    rows[(rows[:, 0] > 5.5e-6) & (rows[:, 0] <= 9.5e-6), 1] = 1.1
+    (folder / "startup_slow.txt").write_text(text[0] + "\n" + "\n".join(" ".join(f"{value:.9g}" for value in row)
+                                                                       for row in rows))
+    post.csro_startup(folder)
+    printed = printed_figures(capsys)
+    assert printed["t_on_max_slow_us"] == pytest.approx(8.5, abs=0.05)
+    assert printed["t_on_max_fast_us"] == pytest.approx(4.5, abs=0.05)
+
+
 def test_csro_startup_refuses_a_ring_that_does_not_stop(tmp_path):
     with pytest.raises(MeasureError, match="after stop"):
         post.csro_startup(startup_folder(tmp_path, stop_works=False))
