@@ -501,6 +501,114 @@ Pump load line at 60 and 50 mV
    at a low vpump. At 50 mV the pump gives almost nothing at fs, 0 C and at slow_cold above 0.6 V, so the
    stretch row at 50 mV can only be met at typical.
 
+Starter at 60 mV
+   The starter_low bench puts the extracted ESRO and pump, the starter and the auxiliary stage (board coil,
+   rail held at 600 mV) on one vpump forced by the bench, each block through its own ammeter. vpump ramps
+   from 0 to 0.45 V in 20 us, which is a cold start, and then rises in levels of 200 us to 1.0 V, 1.2 V and
+   1.5 V (the first level lasts 400 us while the ESRO builds up). At each level the ring counts as running
+   when it makes three full periods and the gate reaches 90% of vpump. The bench prints the lowest level
+   from which the ring runs at every level above, the starter's current (whole periods) over the pump's
+   output (last 30 us) at that level, the loaded level where the pump's surplus over the starter first
+   turns negative, and the widest gate pulse of the whole run over the median pulse at 1.5 V. The pump's
+   figures come from rising levels, and at 0.9 V they read up to 15 nA above the falling levels of the
+   pump_line bench at fs, 0 C (17 against 2 nA), because the stage nodes have not settled in 200 us.
+
+   The present starter (``signoff sim build/scratch/all7.toml starter_low --corner NAME --at vdd=0.06``,
+   a scratch configuration with the seven corners, extracted ESRO and pump, schematic starter):
+
+   =========  ==========  ===========  ===========  =====  ===========  ==========  ==========
+   Corner     Runs from   Starter nA   Pump nA      Share  Loaded       Pulse at    Widest
+                                                           level        1.5 V       pulse
+   =========  ==========  ===========  ===========  =====  ===========  ==========  ==========
+   tt         0.70 V      80           65           1.24   0.650 V      4.00 us     75.7 us
+   slow_cold  0.80 V      58           29           2.02   0.713 V      5.64 us     67.0 us
+   fast_hot   0.60 V      104          99           1.04   0.579 V      2.65 us     39.6 us
+   sf_cold    0.85 V      74           78           0.96   0.859 V      5.69 us     92.1 us
+   sf_hot     0.65 V      61           99           0.61   0.779 V      4.86 us     79.0 us
+   fs_cold    0.75 V      82           23           3.57   0.507 V      5.18 us     182.5 us
+   fs_hot     0.60 V      93           47           1.96   under 0.45   4.28 us     383.1 us
+   =========  ==========  ===========  ===========  =====  ===========  ==========  ==========
+
+   At fs, 70 C the starter draws more than the pump gives at every level, so the loaded level lies under
+   the bench's lowest level of 0.45 V. The own rows hold the lowest running level to 0.42 V, which is
+   0.45 V less 30 mV, the share to 0.7 and the widest pulse to 1.10 times the pulse at 1.5 V. The present
+   starter misses all three at every corner, apart from the share at sf, 70 C. The pulses far wider than
+   at the clamp are the first pulses of each low level, where the bias copy that charges the one-shot has
+   no headroom (the 17 us pulse seen in the coldstart run at tt, and wider still below 0.6 V). The
+   csro_startup bench now prints the widest pulse of each ramp as well. At tt (``signoff sim
+   signoff/piekick.toml csro_startup --corner tt``) the slow ramp's first pulse is 72.3 us wide against
+   4.25 us once running, and the fast ramp's widest is 4.74 us.
+
+   Run times, three simulations at once on the shared 8-core machine: starter_low took 2.6 to 5.8 minutes
+   over the seven corners, and the aux bench 2.0 to 6.4 minutes at 60 mV and 2.3 minutes at 100 mV (tt),
+   so both have 15-minute time-outs. csro_startup took 46 s at tt.
+
+Charging at 60 mV
+   The aux bench takes ``v_rail`` for the held rail (760 mV by default, as the specification's row) and runs
+   3 ms below 80 mV instead of 0.9 ms, because the pump needs about 0.6 ms to lift vpump at 60 mV and the
+   ring then runs slowly. Its post now refuses a run in which vpump moves by more than 2% between the two
+   halves of the last ten packets. With the present starter at 60 mV into 600 mV (same scratch
+   configuration, ``--at vdd=0.06 --at v_rail=0.6``):
+
+   =========  ===============  ===========  ==========
+   Corner     vpump, last      Rail (uA)    Ring (kHz)
+              0.5 ms (V)
+   =========  ===============  ===========  ==========
+   tt         0.65             0.28         7.3
+   slow_cold  0.70             no figure    seven gate periods in 3 ms
+   fast_hot   0.59             0.45         16.4
+   sf_cold    0.86             7.17         38.8
+   sf_hot     0.77             7.23         67.6
+   fs_cold    0.52             no figure    one gate pulse
+   fs_hot     0.42             no figure    no gate pulse
+   =========  ===============  ===========  ==========
+
+   The level at which vpump stalls on the aux bench agrees with the loaded level of starter_low within
+   15 mV at every corner where the latter has one (0.650 against 0.65 V at tt, 0.507 against 0.52 V at
+   fs, 0 C), so the forced-level bench predicts the chain. The own rows ask for 1 uA, which only the sf
+   crossings meet, where the pump carries the starter above 0.77 V.
+
+   The first version of the settling check compared the last ten packets with the ten packets' span before
+   them, which at 60 mV reached back into the pump's rise and refused a run that had settled for 2 ms. It
+   now compares the two halves of the last ten packets.
+
+Starter attempts at 60 mV
+   The starter was not replaced. The attempts below were run on a scratch copy of the cell with vpump
+   forced (csro and aux with the board coil at 60 mV, tt unless named), and the committed cell is the one
+   in the tables above.
+
+   1. Low-headroom loop without a follower. xma put a copy of the bias into xrb (89 Mohm), xm1 was compared
+      against a second copy at nw, and nw drove the sink of the diode, so nothing stacked on the diode and
+      the loop could run from vr + 0.1 V. The bias relaxed instead: vr swung between 0.15 and 0.7 V with a
+      period of about 35 us, and the starter drew 0.24 to 3.5 uA from 0.65 V up. vr is a high-impedance
+      node here, and once nw fell, the diode current, and with it nw's own pull-up, collapsed, so the loop
+      dropped to its zero state and the start-up hold restarted it every cycle. An xm1 branch at an eighth
+      of the bias with 0.5 pF on nw slewed at about 1 mV/us and relaxed the same way.
+   2. The follower loop of the present cell at 4 nA (xrb 74 Mohm, xm1 8/1 um, a 4/1 um lvt diode). A
+      single native follower (0.42/0.9 um) conducts 4 nA with its gate about 0.2 V under its source, so nw
+      sat at 0 to 0.07 V, xm1 was in triode and vr swung between 0.2 and 0.45 V. With two natives in
+      series and 200 fF on nw the core works: alone (DC sweep) it gives 3.7 nA, flat within 3% from 0.6 V
+      at tt and fs, 0 C and from 0.8 V at slow_cold (0.75 V with an 8 um diode), and with the ring running
+      vr held 0.237 V at 0.6 V and 0.245 V at 1.0 V.
+   3. The ring, one-shot and logic scaled onto that core (copies from their own nb and pr lines with
+      100 fF each, lvt ring devices with a fifth of the gate area). The ring ran, but from 1.0 V up r3 fell
+      only to 0.5 to 0.85 V, so an never rose, x was never reset and no pulse came. With one slow edge on
+      r1 (an 18 fF timing capacitor, unstarved second and third stages), and with a starved latch on r3
+      through an, the ring oscillated with a small swing (r3 0.38 to 0.6 V at 0.7 V) and gave no pulse.
+      The original svt ring stages at a fifth of their gate area did swing fully and fired pulses, but the
+      ring then ran from 21 kHz at 0.6 V to 213 kHz at 1.2 V, the pulse shrank from 3.9 to 1.9 us with
+      vpump, the starter drew 1.5 to 2.1 uA from 0.9 V up and the ring stopped at 1.5 V, so this cell was
+      not pursued.
+
+   None of these meets the budget at fs, 0 C even with a working ring. The scaled core alone draws about
+   five bias currents (18 nA at 3.7 nA) at every vpump, which is the whole 20 nA that 70% of the pump
+   allows near 0.7 V there, before the 0.6 pF switch gate costs C V f. The ring must therefore slow down
+   steeply at a low vpump, and the law must hold at every corner, because one lowest running level is
+   asked of all seven. A limiter PMOS with its gate on vr (0.42/4 um, DC sweep) passes 1.9 nA at 0.6 V at
+   tt, 0.05 nA at slow_cold, 0.01 nA at sf, 0 C and 32 nA at fast_hot, so a ring slowed by a PMOS
+   threshold would run at fs, 0 C far faster than at sf, 0 C. The next attempt should take the law from
+   xrb and the NMOS thresholds that already set the bias, and drop the bias branches to two or three.
+
 Start-up model
 --------------
 
