@@ -1,6 +1,6 @@
 Auxiliary stage into a held rail from the chain's own vpump
 .include $ROOT/benches/board.spice
-* At 60 mV the pump needs about 1.5 ms to bring vpump up and the ring runs slowly there, so the
+* At 60 mV the pump needs about 0.6 ms to bring vpump up and the ring runs slowly there, so the
 * run is longer below 80 mV.
 .param v_rail=0.76
 .param t_run={vdd < 0.08 ? 3m : 0.9m}

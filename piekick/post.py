@@ -255,6 +255,8 @@ def csro_startup(where):
         # every pulse from the ramp on, the first ones included
         widths = [stop - start for start, stop in measure.pulses(t, gate - 0.5 * waves["v(vpump)"], 0.0)
                   if start < asserted[0]]
+        if not widths:
+            raise MeasureError(f"{run}: no whole gate pulse before stop")
         emit(f"t_on_max_{run}_us", 1e6 * max(widths))
         stopped = t >= asserted[0]
         edges = measure.crossings(t, gate, GATE_LEVEL * gate.max(), "both")
@@ -268,7 +270,7 @@ RUN_HIGH = 0.9
 PUMP_WINDOW = 30e-6
 
 
-def _level_figures(t, vpump, gate, i_pump, i_starter, start, end, level):
+def _level_figures(t, gate, i_pump, i_starter, start, end, level):
     """Whether the ring runs at one forced level, and the starter's and the pump's current there.
 
     The starter's current is taken over whole ring periods when it runs, else over the level's second half.
@@ -290,7 +292,7 @@ def starter_low(where):
         raise MeasureError(f"only {len(levels)} vpump levels found, 3 needed")
     if any(later[2] <= earlier[2] for earlier, later in zip(levels[:-1], levels[1:])):
         raise MeasureError("the vpump levels must rise one after the other")
-    figures = [_level_figures(t, vpump, gate, waves["i_pump"], waves["i_starter"], *level) for level in levels]
+    figures = [_level_figures(t, gate, waves["i_pump"], waves["i_starter"], *level) for level in levels]
 
     # lowest level from which the ring runs at every level above
     if not figures[-1]["runs"]:
