@@ -313,9 +313,12 @@ def starter_low(where):
     for below, above in zip(figures[:-1], figures[1:]):
         surplus = (below["i_pump"] - below["i_starter"], above["i_pump"] - above["i_starter"])
         if surplus[0] > 0 >= surplus[1]:
-            emit("vpump_loaded_v", below["level"] + surplus[0] / (surplus[0] - surplus[1])
-                 * (above["level"] - below["level"]))
+            loaded = below["level"] + surplus[0] / (surplus[0] - surplus[1]) * (above["level"] - below["level"])
+            emit("vpump_loaded_v", loaded)
+            emit("run_margin_mv", 1e3 * (loaded - running["level"]))
             break
+    else:
+        print("* the pump's surplus over the starter never turns negative between two levels, so no loaded level")
 
     # every pulse of the run against the pulses at the top level
     pulses = measure.pulses(t, gate - 0.5 * vpump, 0.0)

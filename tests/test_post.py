@@ -307,6 +307,15 @@ def test_starter_low_figures(tmp_path, capsys):
     assert printed["width_ratio"] == pytest.approx(1.0, rel=0.01)
     # surplus 5 nA at 0.7 V and -50 nA at 1.0 V
     assert printed["vpump_loaded_v"] == pytest.approx(0.7 + 0.3 * 5 / 55, abs=1e-3)
+    assert printed["run_margin_mv"] == pytest.approx(1e3 * (0.1 + 0.3 * 5 / 55), abs=1)
+
+
+def test_starter_low_no_margin_without_a_loaded_level(tmp_path, capsys):
+    levels = [(level, period, width, starter, pump + 200.0) for level, period, width, starter, pump in LOW_LEVELS]
+    post.starter_low(starter_low_folder(tmp_path, levels))
+    printed = printed_figures(capsys)
+    assert "vpump_loaded_v" not in printed and "run_margin_mv" not in printed
+    assert printed["vpump_run_v"] == pytest.approx(0.6)
 
 
 @pytest.mark.parametrize("when", [210e-6, 930e-6])
