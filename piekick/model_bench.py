@@ -25,12 +25,15 @@ PUMP_RAMP = (0.1, 1.1, 200e-6)
 RAMP_FIT = (0.5, 1.0)
 SWING_SHARE = 0.9
 
-# starter: rising vpump levels, each with the rail at 400 and then 760 mV
+# starter: rising vpump levels, each with the rail at 400 and then 760 mV, at each input
+STARTER_INPUTS = (0.06, 0.1)
 STARTER_LEVELS = (0.2, 0.35, 0.5, 0.6, 0.7, 0.75, 0.8, 0.85, 0.9, 1.0, 1.2, 1.4, 1.6)
 RAIL_LEVELS = (0.4, 0.76)
 STARTER_SETTLE = 20e-6
 RAIL_WINDOW = 90e-6
 RING_PERIODS_MIN = 3
+# a steady ring: periods within this ratio of each other, and no gap at either end of the window
+RING_SPREAD = 1.5
 
 # monitor: levels under the trip, then a 0.25 V/ms ramp through it
 MONITOR_LEVELS = (0.2, 0.4, 0.55)
@@ -119,6 +122,14 @@ def run_deck(where, name, drive, t_end, header=None, netlist=None):
     return measure.read_table(where / f"{name}.txt"), log
 
 
+def header_at(text, vin):
+    """The corner's header with the generator set to vin."""
+    text, count = re.subn(r"(?m)^\.param vdd=\S+$", f".param vdd={vin:g}", text)
+    if count != 1:
+        raise MeasureError(f"the header sets vdd {count} times, once expected")
+    return text
+
+
 def printed(log, name):
     found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", log)
     if len(found) != 1:
@@ -188,15 +199,29 @@ def frontend_figures(waves, windows, ramp, c2):
     return found
 
 
+def steady_ring(edges, start, stop):
+    """Whether the rising gate edges in a window show a ring that runs steadily through it.
+
+    At least RING_PERIODS_MIN periods, none longer than RING_SPREAD times the shortest, and neither
+    end of the window further from an edge than RING_SPREAD median periods.
+    """
+    if edges.size < RING_PERIODS_MIN + 1:
+        return False
+    periods = np.diff(edges)
+    median = float(np.median(periods))
+    return (periods.max() <= RING_SPREAD * periods.min() and edges[0] - start <= RING_SPREAD * median
+            and stop - edges[-1] <= RING_SPREAD * median)
+
+
 def starter_figures(waves, windows):
-    t, gate, vpump = waves["time"], waves["v(gate)"], waves["v(vpump)"]
+    t, gate = waves["time"], waves["v(gate)"]
     levels, supply, frequency, energy, offset = [], [], [], [], []
     for level, *rails in windows:
         charges, rates, currents = [], [], []
         for start, stop in rails:
             inside = (t >= start) & (t <= stop)
             edges = measure.crossings(t[inside], gate[inside], 0.5 * level, "rise")
-            if edges.size >= RING_PERIODS_MIN + 1:
+            if steady_ring(edges, start, stop):
                 span = (edges[0], edges[-1])
                 periods = edges.size - 1
                 charges.append(measure.average(t, waves["i_rail"], *span) * (span[1] - span[0]) / periods)
@@ -217,6 +242,19 @@ def starter_figures(waves, windows):
             offset.append(0.0)
     return {"starter_v": tuple(levels), "starter_i": tuple(supply), "ring_f": tuple(frequency),
             "packet_energy": tuple(energy), "packet_offset": tuple(offset)}
+
+
+def starter_tables(runs):
+    """The starter's figures at each input, runs given as (input, figures), as the model's tables."""
+    runs = sorted(runs)
+    if not runs:
+        raise MeasureError("no starter runs")
+    levels = runs[0][1]["starter_v"]
+    if any(found["starter_v"] != levels for _, found in runs):
+        raise MeasureError("the starter runs differ in their vpump levels")
+    tables = {name: tuple(found[name] for _, found in runs)
+              for name in ("starter_i", "ring_f", "packet_energy", "packet_offset")}
+    return {"starter_vin": tuple(vin for vin, _ in runs), "starter_v": levels, **tables}
 
 
 def monitor_figures(waves, windows):
@@ -254,14 +292,23 @@ def agreement_here():
             and float(os.environ.get("SIGNOFF_VDD", "nan")) == vin)
 
 
+def starter(where, vin, header=None, netlist=None):
+    """The starter deck at input vin, in its own folder under where."""
+    folder = where / f"starter_{round(vin * 1e3)}mv"
+    folder.mkdir(exist_ok=True)
+    header_text = Path(header or os.environ["SIGNOFF_HEADER"]).read_text()
+    (folder / "header.spice").write_text(header_at(header_text, vin))
+    drive, windows, t_end = starter_drive()
+    waves, _ = run_deck(folder, "starter", drive, t_end, str(folder / "header.spice"), netlist)
+    return starter_figures(waves, windows)
+
+
 def parameters(where, vin):
     """Block runs at the corner in where, fitted into the model's parameters."""
     board = board_values(BOARD.read_text())
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     front = frontend(where)
-    drive, windows, t_end = starter_drive()
-    waves, _ = run_deck(where, "starter", drive, t_end)
-    start = starter_figures(waves, windows)
+    start = starter_tables([(level, starter(where, level)) for level in STARTER_INPUTS])
     drive, windows, t_end = monitor_drive()
     waves, _ = run_deck(where, "monitor", drive, t_end)
     watch = monitor_figures(waves, windows)
@@ -281,13 +328,23 @@ def report(p, result):
               f"{model.thevenin_resistance(p.c_stage, p.f_esro, load) / 1e6:.3g} Mohm from equation 12; "
               f"charged capacitance {p.c_pump * 1e12:.3g} pF, the stages' share "
               f"{model.stage_charge(p.c_stage) * 1e12:.3g} pF by their charge")
+    for vin in p.starter_vin:
+        starter = model.starter_at(p, vin)
+        running = [(v, f, e) for v, f, e in zip(starter.levels, starter.frequency, starter.energy) if f > 0]
+        if running:
+            v, f, e = running[0]
+            print(f"* starter at {vin * 1e3:g} mV: ring runs steadily from {v:.3g} V, {f / 1e3:.4g} kHz and "
+                  f"E = {e * 1e12:.3g} pJ there; E = {running[-1][2] * 1e12:.3g} pJ at {running[-1][0]:.3g} V")
+        else:
+            print(f"* starter at {vin * 1e3:g} mV: the ring runs steadily at no vpump level")
     running = model.running_vpump(p)
     top = max(p.pump_v[-1], p.starter_v[-1])
     where = "nowhere" if running is None else (f"at {top:.3g} V or above" if running >= top else f"at {running:.3g} V")
     if math.isfinite(model.release(p)):
-        print(f"* starter: ring runs from {model.release(p):.3g} V; vpump settles {where} while it runs")
+        print(f"* model at {p.vin * 1e3:g} mV: ring runs from {model.release(p):.3g} V; vpump settles {where} "
+              "while it runs")
     else:
-        print("* starter: the ring runs at no vpump level")
+        print(f"* model at {p.vin * 1e3:g} mV: the ring runs at no vpump level")
     if result.started:
         print(f"* start-up: ESRO {p.t_esro * 1e6:.3g} us, ring released at {result.t_release * 1e3:.3g} ms, "
               f"trip at {result.t_startup * 1e3:.3g} ms")

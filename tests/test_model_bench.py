@@ -115,6 +115,63 @@ def test_starter_figures_refuse_charge_that_rises_with_the_rail():
         bench.starter_figures(waves, windows)
 
 
+def test_starter_figures_refuse_a_ring_that_fires_single_pulses():
+    levels = bench.STARTER_LEVELS
+    frequency = {level: 100e3 for level in levels}
+    waves, windows = starter_waves(frequency, {v: 100e-12 for v in levels}, {v: 0.4 for v in levels},
+                                   {v: 0.1e-6 for v in levels})
+    # at 0.8 V the gate fires only now and then, four pulses 10 us apart and then 60 us of nothing
+    t = waves["time"]
+    level, first, second = next(window for window in windows if window[0] == 0.8)
+    for start, stop in (first, second):
+        quiet = (t >= start + 35e-6) & (t < stop + 1e-6)
+        waves["v(gate)"][quiet] = 0.0
+    found = bench.starter_figures(waves, windows)
+    index = levels.index(0.8)
+    assert found["ring_f"][index] == 0.0 and found["packet_energy"][index] == 0.0
+    assert found["ring_f"][index + 1] == pytest.approx(100e3, rel=1e-3)
+
+
+def test_steady_ring():
+    edges = np.arange(5e-6, 90e-6, 10e-6)
+    assert bench.steady_ring(edges, 0.0, 90e-6)
+    # three periods is the least
+    assert bench.steady_ring(edges[:4], 0.0, 36e-6)
+    assert not bench.steady_ring(edges[:3], 0.0, 26e-6)
+    # stopped before the end of the window, or started late in it
+    assert not bench.steady_ring(edges[:5], 0.0, 90e-6)
+    assert not bench.steady_ring(edges[4:], 0.0, 90e-6)
+    # one period twice the others, either way round
+    assert not bench.steady_ring(np.array([5, 15, 25, 45, 55, 65, 75, 85]) * 1e-6, 0.0, 90e-6)
+    assert not bench.steady_ring(np.array([5, 25, 35, 45, 55, 65, 75, 85]) * 1e-6, 0.0, 90e-6)
+
+
+def test_starter_tables_at_two_inputs_in_either_order():
+    low = {"starter_v": (0.5, 1.0), "starter_i": (1e-8, 2e-8), "ring_f": (0.0, 90e3), "packet_energy": (0.0, 3e-11),
+           "packet_offset": (0.0, 0.44)}
+    high = {"starter_v": (0.5, 1.0), "starter_i": (1e-8, 2.1e-8), "ring_f": (80e3, 95e3),
+            "packet_energy": (5e-11, 1e-10), "packet_offset": (0.41, 0.4)}
+    tables = bench.starter_tables([(0.06, low), (0.1, high)])
+    assert tables == bench.starter_tables([(0.1, high), (0.06, low)])
+    assert tables["starter_vin"] == (0.06, 0.1)
+    assert tables["packet_energy"] == ((0.0, 3e-11), (5e-11, 1e-10))
+    assert tables["starter_v"] == (0.5, 1.0)
+    with pytest.raises(MeasureError):
+        bench.starter_tables([(0.06, low), (0.1, {**high, "starter_v": (0.5, 1.1)})])
+    with pytest.raises(MeasureError):
+        bench.starter_tables([])
+
+
+def test_header_at_another_input():
+    header = "* tt\n.include models.spice\n.temp 27\n.param vdd=0.1\n"
+    assert bench.header_at(header, 0.06).splitlines()[-1] == ".param vdd=0.06"
+    assert bench.header_at(header, 0.06).splitlines()[:3] == header.splitlines()[:3]
+    with pytest.raises(MeasureError):
+        bench.header_at("* tt\n.temp 27\n", 0.06)
+    with pytest.raises(MeasureError):
+        bench.header_at(header + ".param vdd=0.2\n", 0.06)
+
+
 # monitor
 
 def test_monitor_figures_of_a_known_monitor():
@@ -207,6 +264,7 @@ def test_a_chain_that_never_starts_gives_the_horizon(monkeypatch, tmp_path, caps
     from test_model import flat
     still = flat(ring_f=(0.0, 0.0, 0.0), packet_energy=(0.0, 0.0, 0.0), packet_offset=(0.0, 0.0, 0.0))
     monkeypatch.setattr(bench, "parameters", lambda where, vin: still)
+    assert still.starter_vin == bench.STARTER_INPUTS
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "0.1")
     monkeypatch.setenv("SIGNOFF_TEMP", "0")
