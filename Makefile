@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test unit signoff gds png tables startup esro-threshold sweeps clean
+.PHONY: all test unit signoff gds png tables startup startup60 esro-threshold sweeps clean
 
 all: test
 
@@ -43,6 +43,10 @@ tables:
 # full transistor start-up at typical against the start-up model
 startup: gds
 	$(PYTHON) tools/startup.py --out results/startup
+
+# the same at the bottom of the generator range
+startup60: gds
+	$(PYTHON) tools/startup.py --vdd 0.06 --out results/startup60 --work build/startup60
 
 # lowest input at which the loaded ESRO sustains, typical
 esro-threshold: gds

@@ -3,7 +3,6 @@
 
 import argparse
 import csv
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -31,17 +30,32 @@ def block_runs(corner, temperature, out):
 
 
 def at_input(run, vin):
-    """Front end at another input, with the corner's header and netlist, and the scaled model."""
+    """Front end at another input, with the corner's header and netlist, and the model there."""
     where = run / f"vin_{round(vin * 1e3)}mv"
     where.mkdir(exist_ok=True)
-    header = (run / "header.spice").read_text()
-    header, count = re.subn(r"(?m)^\.param vdd=\S+$", f".param vdd={vin}", header)
-    if count != 1:
-        raise MeasureError(f"{run}: the header sets vdd {count} times, once expected")
+    header = model_bench.header_at((run / "header.spice").read_text(), vin)
     (where / "header.spice").write_text(header)
     front = model_bench.frontend(where, str(where / "header.spice"), str(run / "cells.spice"))
-    base = model.Parameters.load(run / "parameters.json")
-    return model.start_up(model.scaled_to_input(base, vin, front))
+    p = model.at_input(model.Parameters.load(run / "parameters.json"), vin, front)
+    return p, model.start_up(p)
+
+
+def point(corner, temperature, vin_mv, run):
+    """One row of the table: the model's start from a step of vin_mv at one corner and temperature."""
+    row = {"corner": corner, "temp_c": temperature, "vin_mv": vin_mv, "t_startup_ms": None, "t_release_ms": None,
+           "release_v": None, "vpump_running_v": None, "note": ""}
+    try:
+        p, result = at_input(run, vin_mv / 1e3)
+    except (MeasureError, model.ModelError) as error:
+        row["note"] = f"no figure: {error}".replace("\n", " ")[:200]
+        return row
+    running = model.running_vpump(p)
+    row.update(t_startup_ms=round(result.t_startup * 1e3, 4) if result.started else None,
+               t_release_ms=round(result.t_release * 1e3, 4) if result.t_release < float("inf") else None,
+               release_v=model.release(p) if model.release(p) < float("inf") else None,
+               vpump_running_v=None if running is None else round(running, 3),
+               note="" if result.started else f"no start: {result.reason}")
+    return row
 
 
 def read_rows(path):
@@ -85,35 +99,30 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="results/sweeps")
     parser.add_argument("--work", default="build/sweeps")
-    parser.add_argument("--jobs", type=int, default=6)
+    parser.add_argument("--jobs", type=int, default=2, help="simulations at once")
+    parser.add_argument("--corners", default=",".join(CORNERS))
+    parser.add_argument("--temperatures", default=",".join(str(t) for t in TEMPERATURES), help="in C")
+    parser.add_argument("--inputs", default=",".join(str(v) for v in INPUTS_MV), help="in mV")
     parser.add_argument("--replot", action="store_true", help="redraw the plot from the table in --out")
     arguments = parser.parse_args()
     out, work = ROOT / arguments.out, ROOT / arguments.work
     if arguments.replot:
         plot(read_rows(out / "startup_sweep.csv"), out / "startup_sweep.png")
         return 0
+    corners = arguments.corners.split(",")
+    temperatures = [int(value) for value in arguments.temperatures.split(",")]
+    inputs = [int(value) for value in arguments.inputs.split(",")]
+    if not set(corners) <= set(CORNERS):
+        raise SystemExit(f"unknown corner in {arguments.corners}")
     out.mkdir(parents=True, exist_ok=True)
     work.mkdir(parents=True, exist_ok=True)
 
-    pairs = [(corner, temperature) for corner in CORNERS for temperature in TEMPERATURES]
+    pairs = [(corner, temperature) for corner in corners for temperature in temperatures]
     with ThreadPoolExecutor(arguments.jobs) as pool:
         runs = dict(zip(pairs, pool.map(lambda pair: block_runs(*pair, work), pairs)))
-
-    def one(job):
-        (corner, temperature), vin_mv = job
-        try:
-            result = at_input(runs[(corner, temperature)], vin_mv / 1e3)
-        except (MeasureError, model.ModelError) as error:
-            return {"corner": corner, "temp_c": temperature, "vin_mv": vin_mv, "t_startup_ms": None,
-                    "t_release_ms": None, "note": f"no figure: {error}".replace("\n", " ")[:200]}
-        return {"corner": corner, "temp_c": temperature, "vin_mv": vin_mv,
-                "t_startup_ms": round(result.t_startup * 1e3, 4) if result.started else None,
-                "t_release_ms": round(result.t_release * 1e3, 4) if result.t_release < float("inf") else None,
-                "note": "" if result.started else f"no start: {result.reason}"}
-
-    jobs = [(pair, vin_mv) for pair in pairs for vin_mv in INPUTS_MV]
+    jobs = [(pair, vin_mv) for pair in pairs for vin_mv in inputs]
     with ThreadPoolExecutor(arguments.jobs) as pool:
-        rows = list(pool.map(one, jobs))
+        rows = list(pool.map(lambda job: point(*job[0], job[1], runs[job[0]]), jobs))
 
     with open(out / "startup_sweep.csv", "w", newline="") as handle:
         handle.write("# generated by tools/sweeps.py (make sweeps): start-up model from the model bench's block runs\n")
@@ -123,18 +132,26 @@ def main():
             writer.writerow({key: ("" if value is None else value) for key, value in row.items()})
     plot(rows, out / "startup_sweep.png")
 
-    lines = []
+    lines, misses = [], []
     for corner, temperature in pairs:
         mine = [row for row in rows if row["corner"] == corner and row["temp_c"] == temperature]
         worst = model.slowest(mine)
         still = [row["vin_mv"] for row in mine if row["t_startup_ms"] is None]
         slow = "no start" if worst["t_startup_ms"] is None else f"{worst['t_startup_ms']:.3g} ms at {worst['vin_mv']} mV"
         lines.append(f"| {corner} | {temperature} | {slow} | {', '.join(str(v) for v in still) or 'none'} |")
-    summary = ("Generated by tools/sweeps.py (make sweeps). The start-up model, from a step of each input to the rising trip, "
-               "with its parameters from the model bench's block runs at each corner and temperature (signoff sim, esro and "
-               "dickson extracted, the other cells schematic). The front end is rerun at every input; the packet energy is "
-               "scaled from 100 mV as the input squared. startup_sweep.csv holds every point.\n\n"
+        misses += [f"| {corner} | {temperature} | {row['note']} |" for row in mine
+                   if row["vin_mv"] == 60 and row["t_startup_ms"] is None]
+    command = "make sweeps" if (corners, temperatures, inputs) == (list(CORNERS), list(TEMPERATURES), list(INPUTS_MV)) \
+        else f"tools/sweeps.py --corners {','.join(corners)} --temperatures {arguments.temperatures} --inputs {arguments.inputs}"
+    summary = (f"Generated by tools/sweeps.py ({command}). The start-up model, from a step of each input to the rising "
+               "trip, with its parameters from the model bench's block runs at each corner and temperature (signoff sim, "
+               "esro and dickson extracted, the other cells schematic). The front end is rerun at every input. The "
+               "starter's packets, ring frequency and current come from its runs at 60 and 100 mV, carried to other "
+               "inputs as piekick/model.py states. startup_sweep.csv holds every point.\n\n"
                "| corner | temp (C) | slowest start | inputs (mV) with no start |\n|---|---|---|---|\n" + "\n".join(lines) + "\n")
+    if 60 in inputs:
+        summary += ("\nNo start from 60 mV:\n\n| corner | temp (C) | reason |\n|---|---|---|\n" + "\n".join(misses) + "\n"
+                    if misses else "\nThe model starts from 60 mV at every corner and temperature run.\n")
     (out / "README").write_text(summary)
     print(summary)
     return 0
