@@ -27,10 +27,14 @@ SWING_SHARE = 0.9
 
 # starter: rising vpump levels, each with the rail at 400 and then 760 mV, at each input
 STARTER_INPUTS = (0.06, 0.1)
-STARTER_LEVELS = (0.2, 0.35, 0.5, 0.6, 0.7, 0.75, 0.8, 0.85, 0.9, 1.0, 1.2, 1.4, 1.6)
+STARTER_LEVELS = (0.2, 0.35, 0.45, 0.5, 0.55, 0.6, 0.65, 0.7, 0.75, 0.8, 0.85, 0.9, 1.0, 1.2, 1.4, 1.6)
 RAIL_LEVELS = (0.4, 0.76)
 STARTER_SETTLE = 20e-6
 RAIL_WINDOW = 90e-6
+# A starter that runs from a low vpump slows its ring there, so the low levels get windows of four
+# periods at 23.5 kHz, which hold three whole periods whatever the ring's phase.
+LOW_LEVEL = 0.75
+LOW_RAIL_WINDOW = 170e-6
 RING_PERIODS_MIN = 3
 # a steady ring: periods within this ratio of each other, and no gap at either end of the window
 RING_SPREAD = 1.5
@@ -74,12 +78,13 @@ def starter_drive():
     low, high = RAIL_LEVELS
     pump, rail, windows, t = [(0, 0)], [(0, 0), (20e-6, low)], [], 40e-6
     for level in STARTER_LEVELS:
+        window = LOW_RAIL_WINDOW if level < LOW_LEVEL else RAIL_WINDOW
         pump += [(t + 1e-6, level)]
         start = t + STARTER_SETTLE
-        middle = start + RAIL_WINDOW
-        rail += [(middle, low), (middle + 1e-6, high), (middle + RAIL_WINDOW, high), (middle + RAIL_WINDOW + 1e-6, low)]
-        windows.append((level, (start, middle), (middle + 2e-6, middle + RAIL_WINDOW)))
-        t = middle + RAIL_WINDOW
+        middle = start + window
+        rail += [(middle, low), (middle + 1e-6, high), (middle + window, high), (middle + window + 1e-6, low)]
+        windows.append((level, (start, middle), (middle + 2e-6, middle + window)))
+        t = middle + window
         pump += [(t, level)]
     text = f"vforce vpump 0 {pwl(pump)}\nvhold rail 0 {pwl(rail)}\n"
     return text, windows, t

@@ -132,6 +132,17 @@ def test_starter_figures_refuse_a_ring_that_fires_single_pulses():
     assert found["ring_f"][index + 1] == pytest.approx(100e3, rel=1e-3)
 
 
+def test_starter_figures_of_a_slow_ring_at_low_levels():
+    levels = bench.STARTER_LEVELS
+    frequency = {level: 25e3 if level < 0.75 else 100e3 for level in levels}
+    waves, windows = starter_waves(frequency, {v: 50e-12 for v in levels}, {v: 0.4 for v in levels},
+                                   {v: 0.02e-6 for v in levels}, still=(0.2,))
+    found = bench.starter_figures(waves, windows)
+    assert found["ring_f"][levels.index(0.45)] == pytest.approx(25e3, rel=1e-3)
+    assert found["packet_energy"][levels.index(0.45)] == pytest.approx(50e-12, rel=1e-3)
+    assert found["ring_f"][0] == 0.0
+
+
 def test_steady_ring():
     edges = np.arange(5e-6, 90e-6, 10e-6)
     assert bench.steady_ring(edges, 0.0, 90e-6)
