@@ -538,8 +538,16 @@ Averaging on the solver's time grid
 Ring release
    On a 5 V/ms ramp of vpump the starter fires one gate pulse at 0.43 V and then stays still, and with vpump
    stepped from 1.3 V down to 0.6 V the ring does not run at all. The model therefore takes the release as the
-   lowest rising level at which the ring runs for at least three periods in each rail window (0.8 V at tt),
-   and holds the ring still below it.
+   lowest rising level from which the ring runs steadily at every level above (0.8 V at tt), and holds the ring
+   still below it. A level counts as steady when each rail window holds at least three periods, no period is
+   longer than 1.5 times another, and neither end of the window lies more than 1.5 periods from a gate edge.
+
+   The first rule asked only for three periods in each window, so a ring that fired a few pulses and then
+   stopped would have counted as running, and the model could have claimed a start where the chain stalls.
+   Both rules give the same release on today's starter (0.8, 0.85 and 0.7 V at tt, slow_cold and fast_hot, at
+   60 and 100 mV). A starter that runs from a lower vpump slows its ring there, and 90 us windows cannot show
+   three periods of a ring below 44 kHz whatever its phase. The levels under 0.75 V therefore get windows of
+   170 us (three whole periods down to 23.5 kHz), and levels of 0.45, 0.55 and 0.65 V were added.
 
 Packet charge
    The packet charge falls with the rail, from 0.234 nC at 400 mV to 0.161 nC at 760 mV (vpump at 1.0 V). The
@@ -548,6 +556,27 @@ Packet charge
    the 100 mV input, so the form holds. A straight line through the same two points would put the charge at 600 mV 6% higher.
    In the clean-clone CI run of commit 7d6870b the chain held at 600 mV gave 22.26 uA against 22.43 uA from
    the model (0.77%), with the ring at 127.8 kHz against 128.4 kHz.
+
+Packets at the bottom of the range
+   The first model took the starter at 100 mV alone and carried each packet to another input as the input
+   squared. At 60 mV the switch's gate drive, which is vpump, sets the peak current, so packets from 100 mV
+   were expected to overstate a 60 mV packet several times. The model bench now runs its starter deck at 60
+   and at 100 mV (the generator set in the deck's header), with vpump forced at the same levels, and the
+   model takes E, Vx, the ring frequency and the starter's current at each level from both runs. With vpump
+   forced, the 60 mV packet follows the input squared closely. E goes as vin^k with k from 1.92 to 2.10 at
+   tt, 2.00 to 2.10 at slow_cold and 1.97 to 2.23 at fast_hot over the running levels, for example 96.1 pJ
+   at 60 mV against 256 pJ at 100 mV with vpump at 0.8 V at tt. The switch stays linear, so its current
+   follows the input at a given gate drive. The overstatement therefore comes from the lower vpump that the
+   chain reaches at 60 mV, which the model takes from the pump's load line measured at that input.
+
+   Between the two inputs E follows the power law through both measured values. Above 100 mV it goes as the
+   input squared, since the coil current at the end of the on-time follows the input. Below 60 mV it falls
+   as vin^max(k, 2), at least as fast as measured and as the input squared. The diode drop Vd = Vx + vin
+   is linear in the input between the two and held outside them, and so are the ring frequency and the
+   starter's current. A level counts as running between the two inputs only if the ring runs steadily at
+   both. These figures come from the model bench (``signoff sim signoff/piekick.toml model --corner
+   CORNER``, esro and dickson extracted, the other cells schematic) with 13 starter levels, before the low
+   levels were added.
 
 Model bench measurement faults
    Three faults in the bench's own measurement were mended. The first was found by its test: the ESRO's
@@ -561,15 +590,26 @@ Model bench measurement faults
    from the ramp in every case.
 
 Start from 60 mV
-   ``make sweeps`` finds no start from 60 mV at the tt and slow_cold corners at 0 and 27 C. The model's vpump
-   stalls at 0.78 to 0.82 V, where the held starter draws what the pump gives, just under the level at which
-   the starter bench first sees the ring run three periods (0.8 to 0.85 V on levels 0.05 V apart). The
-   coldstart deck was then run for 1.2 ms instead of 0.4 ms at tt and 60 mV, in a scratch configuration with
-   the core extracted. There vpump stalls at 0.65 V and the ring fires single pulses 140 us apart, each
-   lifting the rail by 60 to 80 mV, and the rail reaches 0.35 V by 1.2 ms. The chain creeps towards the trip
-   in a stall-and-fire mode that the starter bench, with vpump forced, does not show, so the model misses this
-   slow start. No row of the specification names start-up at 60 mV. The item stays open in signoff/pending
-   (start_60mv_model) until the starter starts steadily below 0.65 V or the chain is shown to trip from 60 mV.
+   ``make sweeps`` first found no start from 60 mV at the tt and slow_cold corners at 0 and 27 C, with the
+   packets scaled from 100 mV. The model's vpump stalls at 0.78 to 0.82 V, where the held starter draws what
+   the pump gives, just under the level at which the starter bench first sees the ring run three periods (0.8
+   to 0.85 V on levels 0.05 V apart). The coldstart deck was then run for 1.2 ms instead of 0.4 ms at tt and
+   60 mV, in a scratch configuration with the core extracted. There vpump stalls at 0.65 V and the ring fires
+   single pulses 140 us apart, each lifting the rail by 60 to 80 mV, and the rail reaches 0.35 V by 1.2 ms.
+   The chain creeps towards the trip in a stall-and-fire mode that the starter bench, with vpump forced, does
+   not show, so the model misses this slow start. No row of the specification names start-up at 60 mV.
+
+   With the starter measured at 60 mV the answer is the same. A short sweep at 27 C (``tools/sweeps.py
+   --corners tt,slow_cold --temperatures 27 --inputs 50,60,70,80,100,150,200``, 13 starter levels, 11.5
+   minutes with two simulations at once) gives no start from 50 or 60 mV. At 60 mV vpump stalls at 0.79 V
+   at tt and 0.78 V with the slow_cold process, under the 0.8 V from which the ring runs steadily. From 70
+   mV up the model starts, in 0.37 and 0.46 ms at 70 mV and in 0.147 and 0.180 ms at 100 mV. The full
+   ``make sweeps`` has not been rerun, and results/sweeps still holds the run with the scaled packets.
+
+   ``make startup60`` puts the model beside the coldstart bench at tt and 60 mV (results/startup60). The
+   coldstart run ends at 0.4 ms and neither chain trips. vpump is then 0.585 V on transistors and 0.712 V
+   in the model. The chain's starter fires one 65 us gate pulse at 0.21 ms, with vpump near 0.38 V, which
+   the model does not have because it holds the ring still below its release.
 
 Planted model fault
    A slip of ten in the timing capacitor or the switch width was the first choice, but it cannot move
@@ -579,6 +619,10 @@ Planted model fault
    ring would then be held at every vpump. The starter deck showed otherwise: the ring runs once vpump is
    forced to 1.2 V, but below that the held starter draws 0.31 uA at 0.8 V and 0.52 uA at 1.0 V, as much as
    the pump gives, so vpump stalls and the chain never starts. The description was corrected from that run.
+
+   With the starter deck at two inputs the fault is still caught. In ``signoff sim signoff/piekick.toml model``
+   on a patched copy at slow_cold the held starter releases the ring only at 1.2 V, vpump stalls at 0.93 V
+   and the model gives no start within its 100 ms.
 
 Layout
 ------
