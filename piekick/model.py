@@ -177,9 +177,9 @@ def pump_current(p, vpump):
 
 
 # starter between and beyond its measured inputs
-# At a low input the switch's gate drive, which is vpump, limits the coil current, so the starter deck
-# runs at 60 and 100 mV and each packet is read at the vpump of its level. Scaling a 100 mV packet down
-# as vin squared overstated the 60 mV packet several times.
+# At a low input the switch's gate drive, which is vpump, limits the coil current. The starter deck
+# therefore runs at 60 and 100 mV with each packet read at the vpump of its level, and vpump itself
+# comes from the pump's line at the model's input.
 
 def energy_at_input(inputs, energies, vin):
     """Packet energy E at input vin from the energies measured at one vpump level.
