@@ -236,15 +236,17 @@ def starter_figures(waves, windows):
                 currents.append(measure.average(t, waves["i_starter"], start, stop))
         levels.append(level)
         supply.append(float(np.mean(currents)))
+        fitted = None
         if len(charges) == len(rails):
-            frequency.append(float(np.mean(rates)))
-            e, x = model.packet_fit(RAIL_LEVELS[0], charges[0], RAIL_LEVELS[1], charges[1])
-            energy.append(e)
-            offset.append(x)
-        else:
-            frequency.append(0.0)
-            energy.append(0.0)
-            offset.append(0.0)
+            # A ring whose charge does not fall with the rail delivers no packet the model can use, so the
+            # level counts as still. The planted starter fault rings at 4 MHz with a few fC a period.
+            try:
+                fitted = model.packet_fit(RAIL_LEVELS[0], charges[0], RAIL_LEVELS[1], charges[1])
+            except model.ModelError as error:
+                print(f"* starter at {level:g} V counted as still: {error}")
+        frequency.append(float(np.mean(rates)) if fitted else 0.0)
+        energy.append(fitted[0] if fitted else 0.0)
+        offset.append(fitted[1] if fitted else 0.0)
     return {"starter_v": tuple(levels), "starter_i": tuple(supply), "ring_f": tuple(frequency),
             "packet_energy": tuple(energy), "packet_offset": tuple(offset)}
 

@@ -107,12 +107,17 @@ def test_starter_figures_of_a_known_ring():
     assert found["starter_i"] == pytest.approx([supply[level] for level in levels], rel=1e-3)
 
 
-def test_starter_figures_refuse_charge_that_rises_with_the_rail():
+def test_starter_figures_count_charge_that_rises_with_the_rail_as_still(capsys):
     levels = bench.STARTER_LEVELS
-    waves, windows = starter_waves({v: 100e3 for v in levels}, {v: 100e-12 for v in levels},
-                                   {v: -1.5 for v in levels}, {v: 0.1e-6 for v in levels})
-    with pytest.raises(ValueError):
-        bench.starter_figures(waves, windows)
+    offsets = {v: (-1.5 if v == 1.2 else 0.4) for v in levels}
+    waves, windows = starter_waves({v: 100e3 for v in levels}, {v: 100e-12 for v in levels}, offsets,
+                                   {v: 0.1e-6 for v in levels})
+    found = bench.starter_figures(waves, windows)
+    index = levels.index(1.2)
+    assert found["ring_f"][index] == 0.0 and found["packet_energy"][index] == 0.0
+    assert found["ring_f"][index + 1] == pytest.approx(100e3, rel=1e-3)
+    assert found["packet_energy"][index - 1] == pytest.approx(100e-12, rel=1e-3)
+    assert "1.2 V counted as still" in capsys.readouterr().out
 
 
 def test_starter_figures_refuse_a_ring_that_fires_single_pulses():
