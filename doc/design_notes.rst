@@ -589,6 +589,14 @@ Model bench measurement faults
    the bench wrote a placeholder of 1 F for the charged capacitance, and it now measures that capacitance
    from the ramp in every case.
 
+Model bench run time
+   The starter deck now runs twice, at 60 and at 100 mV, each over 16 levels and 4.5 ms of simulated time.
+   With two simulations at once on a machine shared with other work (``signoff sim signoff/piekick.toml
+   model --corner CORNER -j 1``) the bench took 7.0 minutes at tt, with its 600 mV chain run, 4.6 at
+   slow_cold and 5.9 at fast_hot. With 13 levels it had taken 6.3, 3.0 and 5.1. On a patched copy with the
+   planted starter fault, whose held starter simulates slowly, it took 9.2 minutes at tt and 8.7 at
+   slow_cold. Every run is under half the bench's 20 minutes, but the fault runs have little to spare.
+
 Start from 60 mV
    ``make sweeps`` first found no start from 60 mV at the tt and slow_cold corners at 0 and 27 C, with the
    packets scaled from 100 mV. The model's vpump stalls at 0.78 to 0.82 V, where the held starter draws what
@@ -603,8 +611,10 @@ Start from 60 mV
    --corners tt,slow_cold --temperatures 27 --inputs 50,60,70,80,100,150,200``, 13 starter levels, 11.5
    minutes with two simulations at once) gives no start from 50 or 60 mV. At 60 mV vpump stalls at 0.79 V
    at tt and 0.78 V with the slow_cold process, under the 0.8 V from which the ring runs steadily. From 70
-   mV up the model starts, in 0.37 and 0.46 ms at 70 mV and in 0.147 and 0.180 ms at 100 mV. The full
-   ``make sweeps`` has not been rerun, and results/sweeps still holds the run with the scaled packets.
+   mV up the model starts, in 0.37 and 0.46 ms at 70 mV and in 0.147 and 0.180 ms at 100 mV. At fast_hot
+   and 70 C (``tools/sweeps.py --corners fast_hot --temperatures 70 --inputs 50,60,100``, 16 levels) it
+   starts from 60 mV in 0.52 ms with vpump running at 0.71 V, and not from 50 mV. The full ``make sweeps``
+   has not been rerun, and results/sweeps still holds the run with the scaled packets.
 
    ``make startup60`` puts the model beside the coldstart bench at tt and 60 mV (results/startup60). The
    coldstart run ends at 0.4 ms and neither chain trips. vpump is then 0.585 V on transistors and 0.712 V
@@ -621,8 +631,12 @@ Planted model fault
    the pump gives, so vpump stalls and the chain never starts. The description was corrected from that run.
 
    With the starter deck at two inputs the fault is still caught. In ``signoff sim signoff/piekick.toml model``
-   on a patched copy at slow_cold the held starter releases the ring only at 1.2 V, vpump stalls at 0.93 V
-   and the model gives no start within its 100 ms.
+   on a patched copy, the held starter at slow_cold releases the ring only at 1.2 V, vpump stalls at 0.93 V
+   and the model gives no start within its 100 ms, and tt also gives no start. At fast_hot the bench first
+   stopped with an error. There the faulted starter rings at about 4 MHz from 1.0 to 1.4 V and puts a few fC
+   a period into the rail, and at 1.0 V that charge rose with the rail, so the packet fit refused it. The
+   row then failed for want of a figure, not by the fault's effect. A level whose charge does not fall with
+   the rail now counts as still, since it carries no packet the model can use.
 
 Layout
 ------
