@@ -253,7 +253,7 @@ def starter_figures(waves, windows):
 
 def starter_tables(runs):
     """The starter's figures at each input, runs given as (input, figures), as the model's tables."""
-    runs = sorted(runs)
+    runs = sorted(runs, key=lambda run: run[0])
     if not runs:
         raise MeasureError("no starter runs")
     levels = runs[0][1]["starter_v"]
