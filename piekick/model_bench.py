@@ -30,11 +30,10 @@ STARTER_INPUTS = (0.06, 0.1)
 STARTER_LEVELS = (0.2, 0.35, 0.45, 0.5, 0.55, 0.6, 0.65, 0.7, 0.75, 0.8, 0.85, 0.9, 1.0, 1.2, 1.4, 1.6)
 RAIL_LEVELS = (0.4, 0.76)
 STARTER_SETTLE = 20e-6
-RAIL_WINDOW = 90e-6
-# A starter that runs from a low vpump slows its ring there, so the low levels get windows of four
-# periods at 23.5 kHz, which hold three whole periods whatever the ring's phase.
-LOW_LEVEL = 0.75
-LOW_RAIL_WINDOW = 170e-6
+# Each window must hold four periods of the slowest ring expected at its level, so three whole periods
+# whatever the ring's phase. A starter that runs from a low vpump slows its ring there (23.5 kHz in 170 us),
+# and from 1.0 V up the ring runs at 90 kHz or more (67 kHz in 60 us), which keeps the bench short.
+RAIL_WINDOWS = ((0.4, 90e-6), (0.75, 170e-6), (1.0, 90e-6), (math.inf, 60e-6))
 RING_PERIODS_MIN = 3
 # a steady ring: periods within this ratio of each other, and no gap at either end of the window
 RING_SPREAD = 1.5
@@ -78,7 +77,7 @@ def starter_drive():
     low, high = RAIL_LEVELS
     pump, rail, windows, t = [(0, 0)], [(0, 0), (20e-6, low)], [], 40e-6
     for level in STARTER_LEVELS:
-        window = LOW_RAIL_WINDOW if level < LOW_LEVEL else RAIL_WINDOW
+        window = next(length for below, length in RAIL_WINDOWS if level < below)
         pump += [(t + 1e-6, level)]
         start = t + STARTER_SETTLE
         middle = start + window

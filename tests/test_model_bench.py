@@ -11,7 +11,8 @@ STEP = 50e-9
 
 
 def grid(end):
-    return np.arange(0, end, STEP)
+    # the run ends on the last sample, as ngspice's does
+    return np.union1d(np.arange(0, end, STEP), [end])
 
 
 def square(t, frequency, start=0.0, duty=0.3):
@@ -93,7 +94,8 @@ def test_starter_figures_of_a_known_ring():
     levels = bench.STARTER_LEVELS
     # periods of whole samples, so the sampled duty is exactly 0.3
     rates = (50e3, 62.5e3, 80e3, 100e3, 125e3)
-    frequency = {level: rates[i % len(rates)] for i, level in enumerate(levels)}
+    # from 1.0 V up the windows hold only rings of 67 kHz or more
+    frequency = {level: rates[i % len(rates)] if level < 1.0 else rates[2 + i % 3] for i, level in enumerate(levels)}
     energy = {level: (150 + 40 * level) * 1e-12 for level in levels}
     offset = {level: 0.45 - 0.05 * level for level in levels}
     supply = {level: (0.05 + 0.1 * level) * 1e-6 for level in levels}
