@@ -30,6 +30,7 @@ STARTER_INPUTS = (0.06, 0.1)
 STARTER_LEVELS = (0.2, 0.35, 0.45, 0.5, 0.55, 0.6, 0.65, 0.7, 0.75, 0.8, 0.85, 0.9, 1.0, 1.2, 1.4, 1.6)
 RAIL_LEVELS = (0.4, 0.76)
 STARTER_SETTLE = 20e-6
+STARTER_TAIL = 2e-6
 # Each window must hold four periods of the slowest ring expected at its level, so three whole periods
 # whatever the ring's phase. A starter that runs from a low vpump slows its ring there (23.5 kHz in 170 us),
 # and from 1.0 V up the ring runs at 90 kHz or more (67 kHz in 60 us), which keeps the bench short.
@@ -86,7 +87,8 @@ def starter_drive():
         t = middle + window
         pump += [(t, level)]
     text = f"vforce vpump 0 {pwl(pump)}\nvhold rail 0 {pwl(rail)}\n"
-    return text, windows, t
+    # the run goes on past the last window, which the deck's rounded stop time could otherwise cut
+    return text, windows, t + STARTER_TAIL
 
 
 def monitor_drive():

@@ -150,6 +150,13 @@ def test_starter_figures_of_a_slow_ring_at_low_levels():
     assert found["ring_f"][0] == 0.0
 
 
+def test_starter_run_ends_after_its_last_window():
+    drive, windows, end = bench.starter_drive()
+    # the deck writes its stop time to 0.1 ns
+    assert round(end * 1e10) / 1e10 > windows[-1][2][1]
+    assert [level for level, _, _ in windows] == list(bench.STARTER_LEVELS)
+
+
 def test_steady_ring():
     edges = np.arange(5e-6, 90e-6, 10e-6)
     assert bench.steady_ring(edges, 0.0, 90e-6)
