@@ -546,8 +546,10 @@ Ring release
    stopped would have counted as running, and the model could have claimed a start where the chain stalls.
    Both rules give the same release on today's starter (0.8, 0.85 and 0.7 V at tt, slow_cold and fast_hot, at
    60 and 100 mV). A starter that runs from a lower vpump slows its ring there, and 90 us windows cannot show
-   three periods of a ring below 44 kHz whatever its phase. The levels under 0.75 V therefore get windows of
-   170 us (three whole periods down to 23.5 kHz), and levels of 0.45, 0.55 and 0.65 V were added.
+   three periods of a ring below 44 kHz whatever its phase. The levels from 0.45 to 0.7 V therefore get
+   windows of 170 us (three whole periods down to 23.5 kHz), and levels of 0.45, 0.55 and 0.65 V were added.
+   From 1.0 V up the windows are 60 us, enough for 67 kHz, because the starter's own row asks 90 kHz of
+   the running ring there. That keeps the run with the planted fault short (Model bench run time).
 
 Packet charge
    The packet charge falls with the rail, from 0.234 nC at 400 mV to 0.161 nC at 760 mV (vpump at 1.0 V). The
@@ -590,12 +592,14 @@ Model bench measurement faults
    from the ramp in every case.
 
 Model bench run time
-   The starter deck now runs twice, at 60 and at 100 mV, each over 16 levels and 4.5 ms of simulated time.
+   The starter deck now runs twice, at 60 and at 100 mV, each over 16 levels and 4.0 ms of simulated time.
    With two simulations at once on a machine shared with other work (``signoff sim signoff/piekick.toml
-   model --corner CORNER -j 1``) the bench took 7.0 minutes at tt, with its 600 mV chain run, 4.6 at
-   slow_cold and 5.9 at fast_hot. With 13 levels it had taken 6.3, 3.0 and 5.1. On a patched copy with the
-   planted starter fault, whose held starter simulates slowly, it took 9.2 minutes at tt and 8.7 at
-   slow_cold. Every run is under half the bench's 20 minutes, but the fault runs have little to spare.
+   model --corner CORNER -j 1``) the bench took 7.1 minutes at tt, with its 600 mV chain run, 2.6 at
+   slow_cold and 5.1 at fast_hot. With 13 levels and 90 us windows it had taken 6.3, 3.0 and 5.1. On a
+   patched copy with the planted starter fault, whose held starter simulates slowly, the bench took 12.8
+   minutes at fast_hot with 90 us windows from 1.0 V up, over half the bench's 20-minute time-out. The 60 us
+   windows brought that run to 9.7 minutes. Every run is now under half the time-out, but the faulted runs
+   have little to spare.
 
 Start from 60 mV
    ``make sweeps`` first found no start from 60 mV at the tt and slow_cold corners at 0 and 27 C, with the
