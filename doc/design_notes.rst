@@ -598,8 +598,8 @@ Model bench run time
    slow_cold and 5.1 at fast_hot. With 13 levels and 90 us windows it had taken 6.3, 3.0 and 5.1. On a
    patched copy with the planted starter fault, whose held starter simulates slowly, the bench took 12.8
    minutes at fast_hot with 90 us windows from 1.0 V up, over half the bench's 20-minute time-out. The 60 us
-   windows brought that run to 9.7 minutes. Every run is now under half the time-out, but the faulted runs
-   have little to spare.
+   windows brought that run to 9.7 minutes, and the faulted runs at tt and slow_cold took 6.9 and 5.4.
+   Every run is now under half the time-out, but the faulted run at fast_hot has little to spare.
 
 Start from 60 mV
    ``make sweeps`` first found no start from 60 mV at the tt and slow_cold corners at 0 and 27 C, with the
@@ -636,7 +636,8 @@ Planted model fault
 
    With the starter deck at two inputs the fault is still caught. In ``signoff sim signoff/piekick.toml model``
    on a patched copy, the held starter at slow_cold releases the ring only at 1.2 V, vpump stalls at 0.93 V
-   and the model gives no start within its 100 ms, and tt also gives no start. At fast_hot the bench first
+   and the model gives no start within its 100 ms. With the final bench tt and fast_hot give no start as
+   well. At fast_hot the bench first
    stopped with an error. There the faulted starter rings at about 4 MHz from 1.0 to 1.4 V and puts a few fC
    a period into the rail, and at 1.0 V that charge rose with the rail, so the packet fit refused it. The
    row then failed for want of a figure, not by the fault's effect. A level whose charge does not fall with
