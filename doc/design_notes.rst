@@ -637,11 +637,11 @@ Planted model fault
    With the starter deck at two inputs the fault is still caught. In ``signoff sim signoff/piekick.toml model``
    on a patched copy, the held starter at slow_cold releases the ring only at 1.2 V, vpump stalls at 0.93 V
    and the model gives no start within its 100 ms. With the final bench tt and fast_hot give no start as
-   well. At fast_hot the bench first
-   stopped with an error. There the faulted starter rings at about 4 MHz from 1.0 to 1.4 V and puts a few fC
-   a period into the rail, and at 1.0 V that charge rose with the rail, so the packet fit refused it. The
-   row then failed for want of a figure, not by the fault's effect. A level whose charge does not fall with
-   the rail now counts as still, since it carries no packet the model can use.
+   well. At fast_hot the bench first stopped with an error. There the faulted starter rings at about 4 MHz
+   from 1.0 to 1.4 V and puts a few fC a period into the rail, and at 1.0 V that charge rose with the rail,
+   so the packet fit refused it. The row then failed for want of a figure, not by the fault's effect. A
+   level whose charge does not fall with the rail now counts as still, since it carries no packet the model
+   can use.
 
 Layout
 ------
