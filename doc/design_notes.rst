@@ -651,8 +651,18 @@ Averaging on the solver's time grid
 Ring release
    On a 5 V/ms ramp of vpump the starter fires one gate pulse at 0.43 V and then stays still, and with vpump
    stepped from 1.3 V down to 0.6 V the ring does not run at all. The model therefore takes the release as the
-   lowest rising level at which the ring runs for at least three periods in each rail window (0.8 V at tt),
-   and holds the ring still below it.
+   lowest rising level from which the ring runs steadily at every level above (0.8 V at tt), and holds the ring
+   still below it. A level counts as steady when each rail window holds at least three periods, no period is
+   longer than 1.5 times another, and neither end of the window lies more than 1.5 periods from a gate edge.
+
+   The first rule asked only for three periods in each window, so a ring that fired a few pulses and then
+   stopped would have counted as running, and the model could have claimed a start where the chain stalls.
+   Both rules give the same release on today's starter (0.8, 0.85 and 0.7 V at tt, slow_cold and fast_hot, at
+   60 and 100 mV). A starter that runs from a lower vpump slows its ring there, and 90 us windows cannot show
+   three periods of a ring below 44 kHz whatever its phase. The levels from 0.45 to 0.7 V therefore get
+   windows of 170 us (three whole periods down to 23.5 kHz), and levels of 0.45, 0.55 and 0.65 V were added.
+   From 1.0 V up the windows are 60 us, enough for 67 kHz, because the starter's own row asks 90 kHz of
+   the running ring there. That keeps the run with the planted fault short (Model bench run time).
 
 Packet charge
    The packet charge falls with the rail, from 0.234 nC at 400 mV to 0.161 nC at 760 mV (vpump at 1.0 V). The
@@ -661,6 +671,27 @@ Packet charge
    the 100 mV input, so the form holds. A straight line through the same two points would put the charge at 600 mV 6% higher.
    In the clean-clone CI run of commit 7d6870b the chain held at 600 mV gave 22.26 uA against 22.43 uA from
    the model (0.77%), with the ring at 127.8 kHz against 128.4 kHz.
+
+Packets at the bottom of the range
+   The first model took the starter at 100 mV alone and carried each packet to another input as the input
+   squared. At 60 mV the switch's gate drive, which is vpump, sets the peak current, so packets from 100 mV
+   were expected to overstate a 60 mV packet several times. The model bench now runs its starter deck at 60
+   and at 100 mV (the generator set in the deck's header), with vpump forced at the same levels, and the
+   model takes E, Vx, the ring frequency and the starter's current at each level from both runs. With vpump
+   forced, the 60 mV packet follows the input squared closely. E goes as vin^k with k from 1.92 to 2.10 at
+   tt, 2.00 to 2.10 at slow_cold and 1.97 to 2.23 at fast_hot over the running levels, for example 96.1 pJ
+   at 60 mV against 256 pJ at 100 mV with vpump at 0.8 V at tt. The switch stays linear, so its current
+   follows the input at a given gate drive. The overstatement therefore comes from the lower vpump that the
+   chain reaches at 60 mV, which the model takes from the pump's load line measured at that input.
+
+   Between the two inputs E follows the power law through both measured values. Above 100 mV it goes as the
+   input squared, since the coil current at the end of the on-time follows the input. Below 60 mV it falls
+   as vin^max(k, 2), at least as fast as measured and as the input squared. The diode drop Vd = Vx + vin
+   is linear in the input between the two and held outside them, and so are the ring frequency and the
+   starter's current. A level counts as running between the two inputs only if the ring runs steadily at
+   both. These figures come from the model bench (``signoff sim signoff/piekick.toml model --corner
+   CORNER``, esro and dickson extracted, the other cells schematic) with 13 starter levels, before the low
+   levels were added.
 
 Model bench measurement faults
    Three faults in the bench's own measurement were mended. The first was found by its test: the ESRO's
@@ -673,16 +704,39 @@ Model bench measurement faults
    the bench wrote a placeholder of 1 F for the charged capacitance, and it now measures that capacitance
    from the ramp in every case.
 
+Model bench run time
+   The starter deck now runs twice, at 60 and at 100 mV, each over 16 levels and 4.0 ms of simulated time.
+   With two simulations at once on a machine shared with other work (``signoff sim signoff/piekick.toml
+   model --corner CORNER -j 1``) the bench took 7.1 minutes at tt, with its 600 mV chain run, 2.6 at
+   slow_cold and 5.1 at fast_hot. With 13 levels and 90 us windows it had taken 6.3, 3.0 and 5.1. On a
+   patched copy with the planted starter fault, whose held starter simulates slowly, the bench took 12.8
+   minutes at fast_hot with 90 us windows from 1.0 V up, over half the bench's 20-minute time-out. The 60 us
+   windows brought that run to 9.7 minutes, and the faulted runs at tt and slow_cold took 6.9 and 5.4.
+   Every run is now under half the time-out, but the faulted run at fast_hot has little to spare.
+
 Start from 60 mV
-   ``make sweeps`` finds no start from 60 mV at the tt and slow_cold corners at 0 and 27 C. The model's vpump
-   stalls at 0.78 to 0.82 V, where the held starter draws what the pump gives, just under the level at which
-   the starter bench first sees the ring run three periods (0.8 to 0.85 V on levels 0.05 V apart). The
-   coldstart deck was then run for 1.2 ms instead of 0.4 ms at tt and 60 mV, in a scratch configuration with
-   the core extracted. There vpump stalls at 0.65 V and the ring fires single pulses 140 us apart, each
-   lifting the rail by 60 to 80 mV, and the rail reaches 0.35 V by 1.2 ms. The chain creeps towards the trip
-   in a stall-and-fire mode that the starter bench, with vpump forced, does not show, so the model misses this
-   slow start. No row of the specification names start-up at 60 mV. The item stays open in signoff/pending
-   (start_60mv_model) until the starter starts steadily below 0.65 V or the chain is shown to trip from 60 mV.
+   ``make sweeps`` first found no start from 60 mV at the tt and slow_cold corners at 0 and 27 C, with the
+   packets scaled from 100 mV. The model's vpump stalls at 0.78 to 0.82 V, where the held starter draws what
+   the pump gives, just under the level at which the starter bench first sees the ring run three periods (0.8
+   to 0.85 V on levels 0.05 V apart). The coldstart deck was then run for 1.2 ms instead of 0.4 ms at tt and
+   60 mV, in a scratch configuration with the core extracted. There vpump stalls at 0.65 V and the ring fires
+   single pulses 140 us apart, each lifting the rail by 60 to 80 mV, and the rail reaches 0.35 V by 1.2 ms.
+   The chain creeps towards the trip in a stall-and-fire mode that the starter bench, with vpump forced, does
+   not show, so the model misses this slow start. No row of the specification names start-up at 60 mV.
+
+   With the starter measured at 60 mV the answer is the same. A short sweep at 27 C (``tools/sweeps.py
+   --corners tt,slow_cold --temperatures 27 --inputs 50,60,70,80,100,150,200``, 13 starter levels, 11.5
+   minutes with two simulations at once) gives no start from 50 or 60 mV. At 60 mV vpump stalls at 0.79 V
+   at tt and 0.78 V with the slow_cold process, under the 0.8 V from which the ring runs steadily. From 70
+   mV up the model starts, in 0.37 and 0.46 ms at 70 mV and in 0.147 and 0.180 ms at 100 mV. At fast_hot
+   and 70 C (``tools/sweeps.py --corners fast_hot --temperatures 70 --inputs 50,60,100``, 16 levels) it
+   starts from 60 mV in 0.52 ms with vpump running at 0.71 V, and not from 50 mV. The full ``make sweeps``
+   has not been rerun, and results/sweeps still holds the run with the scaled packets.
+
+   ``make startup60`` puts the model beside the coldstart bench at tt and 60 mV (results/startup60). The
+   coldstart run ends at 0.4 ms and neither chain trips. vpump is then 0.585 V on transistors and 0.712 V
+   in the model. The chain's starter fires one 65 us gate pulse at 0.21 ms, with vpump near 0.38 V, which
+   the model does not have because it holds the ring still below its release.
 
 Planted model fault
    A slip of ten in the timing capacitor or the switch width was the first choice, but it cannot move
@@ -692,6 +746,15 @@ Planted model fault
    ring would then be held at every vpump. The starter deck showed otherwise: the ring runs once vpump is
    forced to 1.2 V, but below that the held starter draws 0.31 uA at 0.8 V and 0.52 uA at 1.0 V, as much as
    the pump gives, so vpump stalls and the chain never starts. The description was corrected from that run.
+
+   With the starter deck at two inputs the fault is still caught. In ``signoff sim signoff/piekick.toml model``
+   on a patched copy, the held starter at slow_cold releases the ring only at 1.2 V, vpump stalls at 0.93 V
+   and the model gives no start within its 100 ms. With the final bench tt and fast_hot give no start as
+   well. At fast_hot the bench first stopped with an error. There the faulted starter rings at about 4 MHz
+   from 1.0 to 1.4 V and puts a few fC a period into the rail, and at 1.0 V that charge rose with the rail,
+   so the packet fit refused it. The row then failed for want of a figure, not by the fault's effect. A
+   level whose charge does not fall with the rail now counts as still, since it carries no packet the model
+   can use.
 
 Layout
 ------

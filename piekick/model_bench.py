@@ -25,12 +25,19 @@ PUMP_RAMP = (0.1, 1.1, 200e-6)
 RAMP_FIT = (0.5, 1.0)
 SWING_SHARE = 0.9
 
-# starter: rising vpump levels, each with the rail at 400 and then 760 mV
-STARTER_LEVELS = (0.2, 0.35, 0.5, 0.6, 0.7, 0.75, 0.8, 0.85, 0.9, 1.0, 1.2, 1.4, 1.6)
+# starter: rising vpump levels, each with the rail at 400 and then 760 mV, at each input
+STARTER_INPUTS = (0.06, 0.1)
+STARTER_LEVELS = (0.2, 0.35, 0.45, 0.5, 0.55, 0.6, 0.65, 0.7, 0.75, 0.8, 0.85, 0.9, 1.0, 1.2, 1.4, 1.6)
 RAIL_LEVELS = (0.4, 0.76)
 STARTER_SETTLE = 20e-6
-RAIL_WINDOW = 90e-6
+STARTER_TAIL = 2e-6
+# Each window must hold four periods of the slowest ring expected at its level, so three whole periods
+# whatever the ring's phase. A starter that runs from a low vpump slows its ring there (23.5 kHz in 170 us),
+# and from 1.0 V up the ring runs at 90 kHz or more (67 kHz in 60 us), which keeps the bench short.
+RAIL_WINDOWS = ((0.4, 90e-6), (0.75, 170e-6), (1.0, 90e-6), (math.inf, 60e-6))
 RING_PERIODS_MIN = 3
+# a steady ring: periods within this ratio of each other, and no gap at either end of the window
+RING_SPREAD = 1.5
 
 # monitor: levels under the trip, then a 0.25 V/ms ramp through it
 MONITOR_LEVELS = (0.2, 0.4, 0.55)
@@ -71,15 +78,17 @@ def starter_drive():
     low, high = RAIL_LEVELS
     pump, rail, windows, t = [(0, 0)], [(0, 0), (20e-6, low)], [], 40e-6
     for level in STARTER_LEVELS:
+        window = next(length for below, length in RAIL_WINDOWS if level < below)
         pump += [(t + 1e-6, level)]
         start = t + STARTER_SETTLE
-        middle = start + RAIL_WINDOW
-        rail += [(middle, low), (middle + 1e-6, high), (middle + RAIL_WINDOW, high), (middle + RAIL_WINDOW + 1e-6, low)]
-        windows.append((level, (start, middle), (middle + 2e-6, middle + RAIL_WINDOW)))
-        t = middle + RAIL_WINDOW
+        middle = start + window
+        rail += [(middle, low), (middle + 1e-6, high), (middle + window, high), (middle + window + 1e-6, low)]
+        windows.append((level, (start, middle), (middle + 2e-6, middle + window)))
+        t = middle + window
         pump += [(t, level)]
     text = f"vforce vpump 0 {pwl(pump)}\nvhold rail 0 {pwl(rail)}\n"
-    return text, windows, t
+    # the run goes on past the last window, which the deck's rounded stop time could otherwise cut
+    return text, windows, t + STARTER_TAIL
 
 
 def monitor_drive():
@@ -117,6 +126,14 @@ def run_deck(where, name, drive, t_end, header=None, netlist=None):
     if done.returncode != 0 or bad:
         raise MeasureError(f"{name}: ngspice failed ({bad[0].strip() if bad else f'exit {done.returncode}'})")
     return measure.read_table(where / f"{name}.txt"), log
+
+
+def header_at(text, vin):
+    """The corner's header with the generator set to vin."""
+    text, count = re.subn(r"(?m)^\.param vdd=\S+$", f".param vdd={vin:g}", text)
+    if count != 1:
+        raise MeasureError(f"the header sets vdd {count} times, once expected")
+    return text
 
 
 def printed(log, name):
@@ -188,15 +205,29 @@ def frontend_figures(waves, windows, ramp, c2):
     return found
 
 
+def steady_ring(edges, start, stop):
+    """Whether the rising gate edges in a window show a ring that runs steadily through it.
+
+    At least RING_PERIODS_MIN periods, none longer than RING_SPREAD times the shortest, and neither
+    end of the window further from an edge than RING_SPREAD median periods.
+    """
+    if edges.size < RING_PERIODS_MIN + 1:
+        return False
+    periods = np.diff(edges)
+    median = float(np.median(periods))
+    return (periods.max() <= RING_SPREAD * periods.min() and edges[0] - start <= RING_SPREAD * median
+            and stop - edges[-1] <= RING_SPREAD * median)
+
+
 def starter_figures(waves, windows):
-    t, gate, vpump = waves["time"], waves["v(gate)"], waves["v(vpump)"]
+    t, gate = waves["time"], waves["v(gate)"]
     levels, supply, frequency, energy, offset = [], [], [], [], []
     for level, *rails in windows:
         charges, rates, currents = [], [], []
         for start, stop in rails:
             inside = (t >= start) & (t <= stop)
             edges = measure.crossings(t[inside], gate[inside], 0.5 * level, "rise")
-            if edges.size >= RING_PERIODS_MIN + 1:
+            if steady_ring(edges, start, stop):
                 span = (edges[0], edges[-1])
                 periods = edges.size - 1
                 charges.append(measure.average(t, waves["i_rail"], *span) * (span[1] - span[0]) / periods)
@@ -206,17 +237,32 @@ def starter_figures(waves, windows):
                 currents.append(measure.average(t, waves["i_starter"], start, stop))
         levels.append(level)
         supply.append(float(np.mean(currents)))
+        fitted = None
         if len(charges) == len(rails):
-            frequency.append(float(np.mean(rates)))
-            e, x = model.packet_fit(RAIL_LEVELS[0], charges[0], RAIL_LEVELS[1], charges[1])
-            energy.append(e)
-            offset.append(x)
-        else:
-            frequency.append(0.0)
-            energy.append(0.0)
-            offset.append(0.0)
+            # A ring whose charge does not fall with the rail delivers no packet the model can use, so the
+            # level counts as still. The planted starter fault rings at 4 MHz with a few fC a period.
+            try:
+                fitted = model.packet_fit(RAIL_LEVELS[0], charges[0], RAIL_LEVELS[1], charges[1])
+            except model.ModelError as error:
+                print(f"* starter at {level:g} V counted as still: {error}")
+        frequency.append(float(np.mean(rates)) if fitted else 0.0)
+        energy.append(fitted[0] if fitted else 0.0)
+        offset.append(fitted[1] if fitted else 0.0)
     return {"starter_v": tuple(levels), "starter_i": tuple(supply), "ring_f": tuple(frequency),
             "packet_energy": tuple(energy), "packet_offset": tuple(offset)}
+
+
+def starter_tables(runs):
+    """The starter's figures at each input, runs given as (input, figures), as the model's tables."""
+    runs = sorted(runs, key=lambda run: run[0])
+    if not runs:
+        raise MeasureError("no starter runs")
+    levels = runs[0][1]["starter_v"]
+    if any(found["starter_v"] != levels for _, found in runs):
+        raise MeasureError("the starter runs differ in their vpump levels")
+    tables = {name: tuple(found[name] for _, found in runs)
+              for name in ("starter_i", "ring_f", "packet_energy", "packet_offset")}
+    return {"starter_vin": tuple(vin for vin, _ in runs), "starter_v": levels, **tables}
 
 
 def monitor_figures(waves, windows):
@@ -254,14 +300,23 @@ def agreement_here():
             and float(os.environ.get("SIGNOFF_VDD", "nan")) == vin)
 
 
+def starter(where, vin, header=None, netlist=None):
+    """The starter deck at input vin, in its own folder under where."""
+    folder = where / f"starter_{round(vin * 1e3)}mv"
+    folder.mkdir(exist_ok=True)
+    header_text = Path(header or os.environ["SIGNOFF_HEADER"]).read_text()
+    (folder / "header.spice").write_text(header_at(header_text, vin))
+    drive, windows, t_end = starter_drive()
+    waves, _ = run_deck(folder, "starter", drive, t_end, str(folder / "header.spice"), netlist)
+    return starter_figures(waves, windows)
+
+
 def parameters(where, vin):
     """Block runs at the corner in where, fitted into the model's parameters."""
     board = board_values(BOARD.read_text())
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     front = frontend(where)
-    drive, windows, t_end = starter_drive()
-    waves, _ = run_deck(where, "starter", drive, t_end)
-    start = starter_figures(waves, windows)
+    start = starter_tables([(level, starter(where, level)) for level in STARTER_INPUTS])
     drive, windows, t_end = monitor_drive()
     waves, _ = run_deck(where, "monitor", drive, t_end)
     watch = monitor_figures(waves, windows)
@@ -281,13 +336,23 @@ def report(p, result):
               f"{model.thevenin_resistance(p.c_stage, p.f_esro, load) / 1e6:.3g} Mohm from equation 12; "
               f"charged capacitance {p.c_pump * 1e12:.3g} pF, the stages' share "
               f"{model.stage_charge(p.c_stage) * 1e12:.3g} pF by their charge")
+    for vin in p.starter_vin:
+        starter = model.starter_at(p, vin)
+        running = [(v, f, e) for v, f, e in zip(starter.levels, starter.frequency, starter.energy) if f > 0]
+        if running:
+            v, f, e = running[0]
+            print(f"* starter at {vin * 1e3:g} mV: ring runs steadily from {v:.3g} V, {f / 1e3:.4g} kHz and "
+                  f"E = {e * 1e12:.3g} pJ there; E = {running[-1][2] * 1e12:.3g} pJ at {running[-1][0]:.3g} V")
+        else:
+            print(f"* starter at {vin * 1e3:g} mV: the ring runs steadily at no vpump level")
     running = model.running_vpump(p)
     top = max(p.pump_v[-1], p.starter_v[-1])
     where = "nowhere" if running is None else (f"at {top:.3g} V or above" if running >= top else f"at {running:.3g} V")
     if math.isfinite(model.release(p)):
-        print(f"* starter: ring runs from {model.release(p):.3g} V; vpump settles {where} while it runs")
+        print(f"* model at {p.vin * 1e3:g} mV: ring runs from {model.release(p):.3g} V; vpump settles {where} "
+              "while it runs")
     else:
-        print("* starter: the ring runs at no vpump level")
+        print(f"* model at {p.vin * 1e3:g} mV: the ring runs at no vpump level")
     if result.started:
         print(f"* start-up: ESRO {p.t_esro * 1e6:.3g} us, ring released at {result.t_release * 1e3:.3g} ms, "
               f"trip at {result.t_startup * 1e3:.3g} ms")
