@@ -196,3 +196,58 @@ reason there is none) and the test or run that covers it. No limit of the specif
      - The planted model fault is a slip that stops start-up: the start-up hold's resistor typed 700 um long
        instead of 7000 um.
      - [[fault]] tests/faults/starter_hold_resistor.patch on model_startup.
+   * - P1
+     - The coldstart deck ran a fixed 0.4 ms whatever the input, so the 50 mV stretch figure (0.21 mV)
+       measured the window, and no start slower than 0.4 ms could be shown.
+     - serious
+     - The deck stops its transient 30 us after the monitor trips (rail above 0.5 V and stop high at once), or
+       at a horizon of 0.6 ms in the sign-off and 5 ms in ``make start60``, and prints t_trip_ms.
+     - coldstart bench (rows cold_start, cold_start_corners, cold_start_60mv and the 50 mV stretch row);
+       ``make start60``; the coldstart tests in tests/test_post.py.
+   * - P2
+     - The one-shot is unbounded below the bias's working range: the first gate pulse at tt is about 17 us
+       wide with vpump near 0.45 V, against 4.2 us once running, and at 60 mV the starter lives there.
+     - serious
+     - None in the cell yet. The starter_low bench measures the widest pulse of a cold ramp and of rising
+       levels against the pulse at 1.5 V (12 to 90 times it with the present starter), and three
+       redesign attempts are recorded (design notes, Starter attempts at 60 mV). The one-shot's switch
+       is now lvt, which takes the first packet after a 50 to 200 mV step under 1.95 V.
+     - own rows starter_width_60mv and starter_width_60mv_crossed (listed); stress bench's widest pulse.
+   * - P3
+     - The warm stress run started the rail at 600 mV, under every trip of the slow_cold spread, so the packet
+       that crosses the trip from just under it was never simulated.
+     - serious
+     - The stress deck reads the corner's own trip from a copy of the monitor on a slow ramp, holds the
+       rail 10 mV under it, and adds a run that steps the input from 50 to 200 mV. That run first put lx at
+       1.961 V at slow_cold, and the one-shot's switch went from svt to lvt.
+     - stress_1v8 and stress_native at every corner, worst over the three runs.
+   * - P4
+     - The clamp's diode stack, pull-down and shunt close a loop on vpump that had no stability run.
+     - minor
+     - clamp_step bench: the front end at 200 mV with vpump in the clamp's regulation and a 0.3 uA load step
+       on and off; it shows no ringing at slow_cold and fast_hot.
+     - own row clamp_ringing.
+   * - N1
+     - A width budget of 2.8 to 6.0 us at every corner allowed a 6 us pulse at ff, 70 C, which lifts the rail
+       from 0.70 V to about 1.7 V at 200 mV.
+     - serious
+     - The width at each corner must stay within 10% of its width at the clamp, at every vpump from the
+       lowest running level up, and the 200 mV packet is judged from just under the trip and after a 50 to
+       200 mV step.
+     - own rows starter_width_60mv and starter_width_60mv_crossed (listed); stress_1v8.
+   * - N2
+     - The 60 mV charging budget assumed a gate drive that the chain does not reach, and the model scaled
+       100 mV packets down as the input squared.
+     - serious
+     - The aux bench runs at 60 mV with the real front end and starter into a rail held at 600 mV, and the
+       model bench runs its starter deck at 60 and 100 mV and solves vpump from the pump's line at each
+       input.
+     - own rows aux_current_60mv and aux_current_60mv_crossed (listed: 0.28 uA at tt); model bench;
+       ``make sweeps``.
+   * - N3
+     - The native's worst corners (sf and fs) were missing from the 60 mV budgets.
+     - serious
+     - The pump's load line at 60 and 50 mV was measured at the three corners and the four sf and fs
+       crossings before the starter was sized (fs at 0 C gives the least, 28 nA at 0.7 V), fs at 0 C joined
+       the crossed corners, and every 60 mV row of the starter and the charging runs at the four crossings.
+     - pump_line bench; signoff/crossed.toml.
