@@ -1,7 +1,11 @@
-Cold start of the whole chain from a 100 mV step, every node at 0
+Cold start of the whole chain from a step at the corner's input, every node at 0, run until the trip
 .include $ROOT/cells/piekick.spice
 .include $ROOT/benches/board.spice
 .param seed_sigma=3n
+* horizon of a run that never trips, and the time kept after a trip
+.param horizon=0.6m tail=30u
+.csparam horizon={horizon}
+.csparam tail={tail}
 
 xchip vin d1 d2 g1 g2 lx rail 0 piekick
 
@@ -18,7 +22,27 @@ let sigma = inoise_total
 alterparam seed_sigma = $&sigma
 reset
 save v(vin) v(g1) v(rail) v(xchip.vpump) v(xchip.gate) v(xchip.stop)
-tran 20n 0.4m 0 20n
+
+* trip or horizon
+* The trip needs the rail above 0.5 V as well as stop high: at power-up one packet can put the rail
+* into the hysteresis window while the reference still settles, and stop may rise there.
+let last = horizon + tail
+stop when v(rail) > 0.5 when v(xchip.stop) > 0.4
+stop when time > $&horizon
+tran 20n $&last 0 20n
+
+* tail, so that the packet across the trip and the ring's stop are kept
+let t_halt = time[length(time)-1]
+if t_halt < horizon
+  let t_end = t_halt + tail
+  delete all
+  stop when time > $&t_end
+  resume
+end
+let t_sim_ms = time[length(time)-1]*1e3
+print t_sim_ms
+rusage trantime
+
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
