@@ -372,3 +372,72 @@ def stress(devices_found, waves):
         if kind not in worst or peak > worst[kind][0]:
             worst[kind] = (peak, instance)
     return worst
+
+
+# cold start
+
+def stop_falls(t, rail, stop, after):
+    """Times after a trip at which stop falls back under its asserted level."""
+    t, rail = _checked(t, rail)
+    t, stop = _checked(t, stop)
+    falls = crossings(t, stop - stop_level(rail), 0.0, "fall")
+    return falls[falls > after]
+
+
+def transient_seconds(log):
+    """Transient analysis time that ngspice's rusage printed into a run's log."""
+    found = re.findall(r"(?im)^\s*transient analysis time\s*=\s*([-+0-9.eE]+)", log)
+    if not found:
+        raise MeasureError("the log holds no transient analysis time")
+    return float(found[-1])
+
+
+# loop response
+
+def moving_average(t, v, width, step=None):
+    """v averaged over a centred window of width on a uniform grid; the ends, half a window each, are dropped."""
+    t, v = _checked(t, v)
+    step = step or width / 50
+    if width <= 0 or step <= 0 or t[-1] - t[0] <= width:
+        raise MeasureError("the averaging window must be positive and shorter than the run")
+    grid = np.arange(t[0], t[-1], step)
+    values = np.interp(grid, t, v)
+    span = max(int(round(width / step)), 1)
+    total = np.concatenate([[0.0], np.cumsum(values)])
+    mean = (total[span:] - total[:-span]) / span
+    return grid[:mean.size] + 0.5 * (span - 1) * step, mean
+
+
+def step_response(t, v, start, stop, direction, band=0.1, settle=0.25):
+    """Overshoot and ringing of v after a disturbance at start that pushes v in direction (+1 or -1).
+
+    The settled level is the mean over the last settle fraction of the window. The deviation is v less
+    that level, and the band is band times its largest magnitude after start. The overshoot is the largest
+    deviation in the disturbance's direction, zero when v reaches its new level from the other side alone.
+    An excursion is a stretch outside the band, and each change of side between excursions is one ring. A
+    window whose last part leaves the band cannot say how it rings, and fails.
+    """
+    if direction not in (1, -1):
+        raise MeasureError("direction must be +1 or -1")
+    t, v = _checked(t, v)
+    inside = (t >= start) & (t <= stop)
+    if inside.sum() < 10 or t[0] > start or t[-1] < stop:
+        raise MeasureError("the response window lies outside the run")
+    t, v = t[inside], v[inside]
+    tail = t >= stop - settle * (stop - start)
+    level = float(v[tail].mean())
+    deviation = v - level
+    largest = float(np.abs(deviation).max())
+    if largest == 0:
+        raise MeasureError("the signal never moved, so its ringing cannot be told")
+    limit = band * largest
+    if np.abs(deviation[tail]).max() > limit:
+        raise MeasureError(f"still {1e3 * np.abs(deviation[tail]).max():.3g} mV from its level at the end of the "
+                           f"window, outside the {1e3 * limit:.3g} mV band, so the ringing is undecided")
+    sides = np.where(deviation > limit, 1, np.where(deviation < -limit, -1, 0))
+    excursions = []
+    for side in sides[sides != 0]:
+        if not excursions or side != excursions[-1]:
+            excursions.append(int(side))
+    return {"level": level, "deviation": largest, "overshoot": max(0.0, float((direction * deviation).max())),
+            "rings": max(len(excursions) - 1, 0), "band": limit}

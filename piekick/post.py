@@ -137,14 +137,32 @@ def chain(where):
 
 def coldstart(where):
     waves = measure.read_table(where / "coldstart.txt")
-    t, rail, stop = waves["time"], waves["v(rail)"], waves["v(xchip.stop)"]
+    t, rail, stop, gate = waves["time"], waves["v(rail)"], waves["v(xchip.stop)"], waves["v(xchip.gate)"]
+    horizon = deck_parameters((where / "run.sp").read_text(errors="replace")).get("horizon")
+    if horizon is None:
+        raise MeasureError("the deck sets no horizon")
+    emit("cpu_s", measure.transient_seconds((where / "run.log").read_text(errors="replace")))
     emit("v_rail_peak_mv", 1e3 * float(rail.max()))
     emit("vpump_end_v", float(waves["v(xchip.vpump)"][-1]))
     rises = measure.trips(t, rail, stop)
+    pulses = measure.pulses(t, gate, GATE_LEVEL)
     if not rises.size:
-        print("* the rail never tripped the monitor, so there is no t_trip_ms")
+        if t[-1] < horizon * (1 - 1e-6):
+            raise MeasureError(f"the run ended at {t[-1] * 1e3:.4g} ms, before its {horizon * 1e3:.4g} ms horizon, "
+                               "with no trip")
+        print(f"* no trip by the {horizon * 1e3:.4g} ms horizon: rail peak {1e3 * rail.max():.4g} mV, vpump "
+              f"{waves['v(xchip.vpump)'].max():.3g} V at most, {len(pulses)} gate pulses, so there is no t_trip_ms")
         return
-    emit("t_trip_ms", rises[0] * 1e3)
+    trip = float(rises[0])
+    after = [start for start, _ in pulses if start > trip]
+    print(f"* trip at {trip * 1e3:.4g} ms with the rail at {np.interp(trip, t, rail):.3g} V after {len(pulses) - len(after)} "
+          f"gate pulses; {len(after)} more in the {(t[-1] - trip) * 1e6:.3g} us kept after it")
+    falls = measure.stop_falls(t, rail, stop, trip)
+    if falls.size:
+        print(f"* stop fell again {(falls[0] - trip) * 1e6:.3g} us after it rose, so that was no trip and there is "
+              "no t_trip_ms")
+        return
+    emit("t_trip_ms", trip * 1e3)
 
 
 def aux(where):
@@ -191,13 +209,16 @@ def _netlist(where):
     return cells.read_text(errors="replace") + "\n" + text
 
 
+STRESS_RUNS = ("cold", "warm", "step")
+
+
 def stress(where):
     found = measure.devices(_netlist(where))
     for kind in measure.STRESS_CLASSES:
         if not any(device[0] == kind for device in found):
             raise MeasureError(f"the netlist has no {kind} device")
-    worst, problems = {}, []
-    for run in ("cold", "warm"):
+    worst, problems, widest = {}, [], 0.0
+    for run in STRESS_RUNS:
         waves = measure.read_raw(where / f"stress_{run}.raw")
         t = waves["time"]
         gate, stop, rail = waves["v(xchip.gate)"], waves["v(xchip.stop)"], waves["v(rail)"]
@@ -212,6 +233,14 @@ def stress(where):
                 measure.last_edge(t, gate, GATE_LEVEL, periods=3, slowest=SLOWEST_RING)
             except MeasureError as error:
                 problems.append(f"{run}: the ring did not stop ({error})")
+        # a held run must cross the trip from the hold with a packet of its own
+        if run != "cold":
+            release = release_time(waves)
+            if trips.size and trips[0] < release:
+                problems.append(f"{run}: stop rose at {trips[0] * 1e6:.4g} us, while the rail was still held")
+            elif not any(start > release for start, _ in pulses):
+                problems.append(f"{run}: no gate pulse after the release")
+            print(f"* {run}: rail {np.interp(release, t, rail):.4g} V at the release, {release * 1e6:.4g} us")
         if not measure.settled(t, waves["v(xchip.vpump)"], SETTLED_WINDOW, SETTLED_FRACTION):
             problems.append(f"{run}: vpump had not settled by the end")
         for kind, (peak, instance) in measure.stress(found, waves).items():
@@ -222,16 +251,49 @@ def stress(where):
             raise MeasureError("the raw file has no i(vlx)")
         peaks = [float(current[(t >= start) & (t <= stop_time + 5e-6)].max()) for start, stop_time in pulses]
         print(f"* {run}: {len(pulses)} packets, peak currents (mA) " + " ".join(f"{1e3 * peak:.3g}" for peak in peaks))
+        width = max((stop_time - start for start, stop_time in pulses), default=0.0)
+        widest = max(widest, width)
+        emit(f"t_pulse_max_{run}_us", 1e6 * width)
         emit(f"i_packet_peak_{run}_ma", 1e3 * max(peaks) if peaks else 0.0)
         emit(f"rail_peak_{run}_v", float(rail.max()))
         emit(f"lx_peak_{run}_v", float(waves["v(lx)"].max()))
         emit(f"vpump_max_{run}_v", float(waves["v(xchip.vpump)"].max()))
+    emit("t_pulse_max_us", 1e6 * widest)
     for kind, (peak, where_seen) in worst.items():
         print(f"* worst {kind}: {peak:.4g} V at {where_seen}")
     if problems:
         raise MeasureError("no stress figure, because the chain did not do its job: " + "; ".join(problems))
     emit("v1v8_max_v", worst["1v8"][0])
     emit("vnative_max_v", worst["native"][0])
+
+
+def clamp_step(where, band=0.1):
+    """Overshoot and ringing of vpump in the clamp's regulation, a load switched on and then off."""
+    waves = measure.read_table(where / "clamp_step.txt")
+    t, vpump, step = waves["time"], waves["v(vpump)"], waves["v(step)"]
+    on = measure.crossings(t, step, 0.5, "rise")
+    off = measure.crossings(t, step, 0.5, "fall")
+    if on.size != 1 or off.size != 1 or not on[0] < off[0]:
+        raise MeasureError("the load must switch on once and then off once")
+    edges = measure.crossings(t[t < on[0]], waves["v(g1)"][t < on[0]], float(np.median(waves["v(g1)"][t < on[0]])), "rise")
+    if edges.size < 20:
+        raise MeasureError("the ESRO ran fewer than 20 periods before the step")
+    # the pump's ripple, at the ESRO's period, is averaged away so that only the loop is seen
+    period = float(np.median(np.diff(edges[-20:])))
+    grid, smooth = measure.moving_average(t, vpump, period)
+    window = off[0] - on[0]
+    rings = []
+    for name, start, stop, direction in (("on", on[0], off[0], -1), ("off", off[0], min(grid[-1], off[0] + window), 1)):
+        # the average moves half a period ahead of an edge, so each window opens a period early
+        before = measure.value_at(grid, smooth, start - period)
+        response = measure.step_response(grid, smooth, start - period, stop - period, direction, band)
+        print(f"* load {name}: vpump {before:.4g} V before, settles at {response['level']:.4g} V, band "
+              f"{1e3 * response['band']:.3g} mV")
+        emit(f"vpump_{name}_v", response["level"])
+        emit(f"overshoot_{name}_mv", 1e3 * response["overshoot"])
+        emit(f"rings_{name}", response["rings"])
+        rings.append(response["rings"])
+    emit("rings", max(rings))
 
 
 def csro_startup(where):
@@ -265,7 +327,7 @@ def monitor(where):
 
 
 BENCHES = {"esro": esro, "esro_block": esro_block, "chain": chain, "coldstart": coldstart, "aux": aux, "starter": starter,
-           "stress": stress, "monitor": monitor, "csro_startup": csro_startup}
+           "stress": stress, "monitor": monitor, "csro_startup": csro_startup, "clamp_step": clamp_step}
 
 
 def main(argv=None):

@@ -347,3 +347,86 @@ def test_ring_figures_refuse_a_dead_gate():
         measure.ring_figures(t, np.zeros_like(t), supply, end=t[-1])
     with pytest.raises(MeasureError):
         measure.ring_figures(t, gate[:-1], supply, end=t[-1])
+
+
+# cold start
+
+def test_stop_falls_only_after_the_trip():
+    t = np.linspace(0, 100e-6, 1001)
+    rail = np.full_like(t, 0.7)
+    stop = np.where((t > 20e-6) & (t < 30e-6), 0.7, 0.0) + np.where(t > 60e-6, 0.7, 0.0)
+    assert measure.stop_falls(t, rail, stop, 25e-6) == pytest.approx([30e-6], abs=0.2e-6)
+    assert measure.stop_falls(t, rail, stop, 61e-6).size == 0
+
+
+def test_transient_seconds_read_from_the_log():
+    log = "No. of Data Rows : 12\n\nTransient analysis time = 412.5\n\nTransient analysis time = 431.25\n"
+    assert measure.transient_seconds(log) == pytest.approx(431.25)
+    with pytest.raises(MeasureError):
+        measure.transient_seconds("Total elapsed time (seconds) = 3\n")
+
+
+# loop response
+
+def test_moving_average_removes_a_ripple_of_its_own_period():
+    t = np.linspace(0, 100e-6, 20001)
+    v = 1.5 + 0.03 * np.sin(2 * np.pi * 500e3 * t) + 0.1 * (t > 50e-6)
+    grid, mean = measure.moving_average(t, v, 2e-6)
+    assert np.abs(mean[grid < 45e-6] - 1.5).max() < 1e-3
+    assert np.abs(mean[grid > 55e-6] - 1.6).max() < 1e-3
+    assert measure.crossings(grid, mean, 1.55, "rise") == pytest.approx([50e-6], abs=0.1e-6)
+
+
+def test_moving_average_refuses_a_window_longer_than_the_run():
+    with pytest.raises(MeasureError):
+        measure.moving_average([0, 1e-6], [0, 1], 2e-6)
+
+
+def ringing(decay, sign=1.0, shift=-0.02, start=100e-6, period=10e-6):
+    """A level that moves by shift at start, with a damped cosine of peak |shift| about its new level."""
+    t = np.linspace(0, 400e-6, 40001)
+    after = np.clip(t - start, 0, None)
+    v = 1.7 + shift * (t >= start) + sign * abs(shift) * np.exp(-after / decay) * np.cos(2 * np.pi * after / period) * (t >= start)
+    return t, v
+
+
+@pytest.mark.parametrize("decay, rings", [(1e-9, 0), (7.2e-6, 3), (14.4e-6, 6)])
+def test_step_response_counts_rings(decay, rings):
+    # each half period scales a peak by exp(-5 us / decay): 0.5 at 7.2 us, so 1, 0.5, 0.25, 0.125 leave a 10% band
+    t, v = ringing(decay)
+    result = measure.step_response(t, v, 100e-6, 400e-6, -1)
+    assert result["level"] == pytest.approx(1.68, abs=1e-4)
+    assert result["rings"] == rings
+
+
+@pytest.mark.parametrize("sign, overshoot", [(-1.0, 0.02), (1.0, 0.01)])
+def test_step_response_overshoot_in_the_disturbance_direction(sign, overshoot):
+    # sign -1: the load takes the level 20 mV past its new value; sign +1: it comes from above and swings 10 mV past
+    t, v = ringing(7.2e-6, sign=sign)
+    assert measure.step_response(t, v, 100e-6, 400e-6, -1)["overshoot"] == pytest.approx(overshoot, abs=0.5e-3)
+    assert measure.step_response(t, 3.4 - v, 100e-6, 400e-6, 1)["overshoot"] == pytest.approx(overshoot, abs=0.5e-3)
+
+
+def test_step_response_of_a_monotone_recovery_has_no_overshoot():
+    t, v = ringing(1e-9, shift=0.02)
+    v = np.where(t >= 100e-6, 1.72 - 0.02 * np.exp(-np.clip(t - 100e-6, 0, None) / 3e-6), v)
+    result = measure.step_response(t, v, 100e-6, 400e-6, 1)
+    assert result["overshoot"] == pytest.approx(0.0, abs=1e-6)
+    assert result["rings"] == 0
+    assert result["deviation"] == pytest.approx(0.02, rel=0.01)
+
+
+def test_step_response_refuses_a_ring_that_lasts():
+    t, v = ringing(1.0)
+    with pytest.raises(MeasureError, match="undecided"):
+        measure.step_response(t, v, 100e-6, 400e-6, -1)
+
+
+def test_step_response_refuses_a_still_signal_and_a_bad_window():
+    t = np.linspace(0, 1e-3, 101)
+    with pytest.raises(MeasureError):
+        measure.step_response(t, np.ones_like(t), 0.1e-3, 0.9e-3, 1)
+    with pytest.raises(MeasureError):
+        measure.step_response(t, t, 0.5e-3, 2e-3, 1)
+    with pytest.raises(MeasureError):
+        measure.step_response(t, t, 0.1e-3, 0.9e-3, 0)

@@ -95,24 +95,26 @@ def write_raw(path, columns):
     path.write_bytes(head.encode() + b"".join(struct.pack(f"<{len(names)}d", *row) for row in rows))
 
 
-def chain_waves(working):
+def chain_waves(working, width=3e-6, release=None):
     t = np.linspace(0, 400e-6, 40001)
     gate = np.zeros_like(t)
     if working:
         for start in np.arange(10e-6, 100e-6, 10e-6):
-            gate[(t >= start) & (t < start + 3e-6)] = 1.2
+            gate[(t >= start) & (t < start + width)] = 1.2
     rail = np.where(t > 100e-6, 0.75, 0.3) if working else np.full_like(t, 0.2)
     stop = np.where(t > 110e-6, rail, 0.0) if working else np.zeros_like(t)
+    held = np.zeros_like(t) if release is None else np.where(t < release, 1.0, 0.0)
     return {"time": t, "v(vin)": np.full_like(t, 0.2), "v(g1)": 0.5 * np.sin(2e6 * np.pi * t),
             "v(lx)": 0.2 + gate, "v(rail)": rail, "v(xchip.gate)": gate, "v(xchip.stop)": stop,
-            "v(xchip.vpump)": np.full_like(t, 1.5), "i(vlx)": gate * 1e-3}
+            "v(xchip.vpump)": np.full_like(t, 1.5), "i(vlx)": gate * 1e-3, "v(release)": held}
 
 
-def stress_folder(tmp_path, working):
+def stress_folder(tmp_path, working, widths=(3e-6, 3e-6, 3e-6), trip_in_hold=False, runs=post.STRESS_RUNS):
     (tmp_path / "cells.spice").write_text("")
     (tmp_path / "run.sp").write_text(NETLIST)
-    for run in ("cold", "warm"):
-        write_raw(tmp_path / f"stress_{run}.raw", chain_waves(working))
+    for run, width in zip(runs, widths):
+        release = None if run == "cold" else 120e-6 if trip_in_hold and run == "warm" else 5e-6
+        write_raw(tmp_path / f"stress_{run}.raw", chain_waves(working, width, release))
     return tmp_path
 
 
@@ -121,12 +123,33 @@ def test_stress_gives_figures_of_a_working_chain(tmp_path, capsys):
     printed = dict(re.findall(r"(?m)^(\w+) = (\S+)$", capsys.readouterr().out))
     assert float(printed["v1v8_max_v"]) == pytest.approx(1.4)
     assert float(printed["vnative_max_v"]) == pytest.approx(0.5, rel=0.01)
+    assert float(printed["t_pulse_max_step_us"]) == pytest.approx(3.0, abs=0.05)
+
+
+@pytest.mark.parametrize("widths, run", [((5e-6, 3e-6, 3e-6), "cold"), ((3e-6, 3e-6, 5e-6), "step")])
+def test_stress_widest_pulse_over_every_run(tmp_path, capsys, widths, run):
+    post.stress(stress_folder(tmp_path, True, widths))
+    printed = dict(re.findall(r"(?m)^(\w+) = (\S+)$", capsys.readouterr().out))
+    assert float(printed["t_pulse_max_us"]) == pytest.approx(5.0, abs=0.05)
+    assert float(printed[f"t_pulse_max_{run}_us"]) == pytest.approx(5.0, abs=0.05)
+    assert float(printed["t_pulse_max_warm_us"]) == pytest.approx(3.0, abs=0.05)
 
 
 def test_stress_withholds_figures_of_a_dead_chain(tmp_path, capsys):
     with pytest.raises(MeasureError, match="did not do its job"):
         post.stress(stress_folder(tmp_path, False))
     assert "v1v8_max_v" not in capsys.readouterr().out
+
+
+def test_stress_withholds_figures_when_the_rail_trips_while_held(tmp_path, capsys):
+    with pytest.raises(MeasureError, match="warm: stop rose"):
+        post.stress(stress_folder(tmp_path, True, trip_in_hold=True))
+    assert "v1v8_max_v" not in capsys.readouterr().out
+
+
+def test_stress_needs_every_run(tmp_path):
+    with pytest.raises(MeasureError, match="stress_step.raw"):
+        post.stress(stress_folder(tmp_path, True, runs=("cold", "warm")))
 
 
 def test_post_fails_without_a_run_folder(monkeypatch):
@@ -242,3 +265,175 @@ def test_esro_block_needs_c2(tmp_path):
     write_esro_run(tmp_path, c2_line="nothing here\n")
     with pytest.raises(MeasureError):
         post.esro_block(tmp_path)
+
+
+# cold start until the trip
+
+def write_table(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.9g}" for value in row) for row in rows) + "\n")
+
+
+def coldstart_folder(tmp_path, trip=152e-6, end=182e-6, horizon="0.6m", early_stop=False, stop_falls=False, log=True):
+    t = np.linspace(0, end, int(end / 50e-9) + 1)
+    rail = np.interp(t, [0, 100e-6, 101e-6, 150e-6, 151e-6], [0, 0.3, 0.45, 0.45, 0.72])
+    gate = np.zeros_like(t)
+    for start in np.arange(90e-6, 151e-6, 10e-6):
+        gate[(t >= start) & (t < start + 4e-6)] = 0.9
+    stop = np.where(t > trip, rail, 0.0) if trip else np.zeros_like(t)
+    if early_stop:
+        # the reference still settling lifts stop with the rail low
+        stop = np.where((t > 20e-6) & (t < 40e-6), 0.25, stop)
+    if stop_falls:
+        stop = np.where(t > trip + 10e-6, 0.0, stop)
+    write_table(tmp_path / "coldstart.txt", {"time": t, "v(vin)": np.full_like(t, 0.1), "v(g1)": np.zeros_like(t),
+                                              "v(rail)": rail, "v(xchip.vpump)": np.full_like(t, 1.1),
+                                              "v(xchip.gate)": gate, "v(xchip.stop)": stop})
+    (tmp_path / "run.sp").write_text(f".param seed_sigma=3n\n.param horizon=0.6m tail=30u\n.param horizon={horizon}\n")
+    (tmp_path / "run.log").write_text("Transient analysis time = 245.5\n" if log else "")
+    return tmp_path
+
+
+def printed_figures(capsys):
+    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", capsys.readouterr().out)}
+
+
+@pytest.mark.parametrize("early_stop", [False, True])
+def test_coldstart_trip_time(tmp_path, capsys, early_stop):
+    post.coldstart(coldstart_folder(tmp_path, early_stop=early_stop))
+    printed = printed_figures(capsys)
+    assert printed["t_trip_ms"] == pytest.approx(0.152, abs=0.0005)
+    assert printed["v_rail_peak_mv"] == pytest.approx(720, abs=1)
+    assert printed["cpu_s"] == pytest.approx(245.5)
+
+
+def test_coldstart_gives_no_trip_time_when_stop_falls_again(tmp_path, capsys):
+    post.coldstart(coldstart_folder(tmp_path, stop_falls=True))
+    out = capsys.readouterr().out
+    assert "t_trip_ms =" not in out and "no t_trip_ms" in out
+
+
+def test_coldstart_without_a_trip_by_the_horizon(tmp_path, capsys):
+    post.coldstart(coldstart_folder(tmp_path, trip=None, end=200e-6, horizon="0.2m"))
+    out = capsys.readouterr().out
+    assert "t_trip_ms =" not in out and "no trip by the 0.2 ms horizon" in out
+    assert "v_rail_peak_mv = 720" in out
+
+
+def test_coldstart_refuses_a_run_cut_short(tmp_path):
+    with pytest.raises(MeasureError, match="before its"):
+        post.coldstart(coldstart_folder(tmp_path, trip=None, end=200e-6, horizon="0.6m"))
+
+
+def test_coldstart_refuses_a_log_without_its_run_time(tmp_path):
+    with pytest.raises(MeasureError):
+        post.coldstart(coldstart_folder(tmp_path, log=False))
+
+
+# clamp loop
+
+def clamp_folder(tmp_path, on_ring=0.0, off_ring=0.0, decay=3.607e-6):
+    """vpump at 1.76 V with the pump's sawtooth, 20 mV lower while the load is on, each edge followed by a ring.
+
+    The level moves with a 2 us time constant. With the default decay each half period of 10 us leaves a
+    quarter of the ring's last peak.
+    """
+    t = np.arange(0, 500e-6, 20e-9)
+    ripple = 0.05 * (np.mod(t, 2e-6) / 2e-6 - 0.5)
+    vpump = 1.76 + ripple
+    for start, sign, ring in ((300e-6, -1.0, on_ring), (400e-6, 1.0, off_ring)):
+        after = np.clip(t - start, 0, None)
+        vpump += (t >= start) * sign * (0.02 * (1 - np.exp(-after / 2e-6))
+                                        + ring * np.exp(-after / decay) * np.sin(2 * np.pi * after / 10e-6))
+    step = np.where((t >= 300e-6) & (t < 400e-6), 1.0, 0.0)
+    write_table(tmp_path / "clamp_step.txt", {"time": t, "v(g1)": 0.5 * np.sin(2 * np.pi * 500e3 * t),
+                                               "v(vpump)": vpump, "v(step)": step})
+    return tmp_path
+
+
+def test_clamp_step_of_a_damped_loop(tmp_path, capsys):
+    post.clamp_step(clamp_folder(tmp_path))
+    printed = printed_figures(capsys)
+    assert printed["vpump_on_v"] == pytest.approx(1.74, abs=1e-3)
+    assert printed["vpump_off_v"] == pytest.approx(1.76, abs=1e-3)
+    assert printed["overshoot_on_mv"] < 1 and printed["overshoot_off_mv"] < 1
+    assert printed["rings"] == 0
+
+
+@pytest.mark.parametrize("on_ring, off_ring", [(0.04, 0.0), (0.0, 0.04)])
+def test_clamp_step_takes_the_worse_edge(tmp_path, capsys, on_ring, off_ring):
+    # from the old level (20 mV) about 14 mV past the new one, then 5 mV back: two rings outside a 2 mV band
+    post.clamp_step(clamp_folder(tmp_path, on_ring, off_ring))
+    printed = printed_figures(capsys)
+    assert printed["rings"] == 2
+    assert {printed["rings_on"], printed["rings_off"]} == {0, 2}
+    ringing_edge = "on" if on_ring else "off"
+    assert 9 < printed[f"overshoot_{ringing_edge}_mv"] < 18
+
+
+def test_clamp_step_refuses_a_lasting_ring(tmp_path, capsys):
+    with pytest.raises(MeasureError, match="undecided"):
+        post.clamp_step(clamp_folder(tmp_path, on_ring=0.04, decay=1.0))
+    assert "rings =" not in capsys.readouterr().out
+
+
+def test_clamp_step_refuses_a_missing_column(tmp_path):
+    folder = clamp_folder(tmp_path)
+    text = (folder / "clamp_step.txt").read_text().splitlines()
+    (folder / "clamp_step.txt").write_text("\n".join(" ".join(line.split()[:3]) for line in text) + "\n")
+    with pytest.raises(KeyError):
+        post.clamp_step(folder)
+
+
+# make start60
+
+def start60_tool():
+    import importlib.util
+
+    spec = importlib.util.spec_from_file_location("start60", ROOT / "tools/start60.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+CASES = ROOT / "tests/cases/start60"
+START60_TEXT = {
+    "slow_cold": "coldstart slow_cold vdd=0.06: cpu_s=2412.5, v_rail_peak_mv=702.4, vpump_end_v=0.71, t_trip_ms=1.834\n",
+    "fs_cold": "coldstart fs_cold vdd=0.06: cpu_s=6120, v_rail_peak_mv=351.2, vpump_end_v=0.62\n",
+    "fs_hot": "coldstart fs_hot vdd=0.06: the post of bench coldstart exited with 1: error: coldstart: the run ended at "
+              "2.1 ms, before its 5 ms horizon, with no trip; see post.log\n",
+}
+
+
+def test_start60_reads_a_trip_and_two_misses():
+    tool = start60_tool()
+    rows = {corner: tool.read_run(corner, text, CASES / corner) for corner, text in START60_TEXT.items()}
+    assert rows["slow_cold"]["result"] == "trip"
+    assert rows["slow_cold"]["t_trip_ms"] == pytest.approx(1.834)
+    assert rows["slow_cold"]["horizon_ms"] == pytest.approx(5.0)
+    assert rows["fs_cold"]["result"] == "miss"
+    assert rows["fs_cold"]["t_trip_ms"] is None
+    assert "no trip by the 5 ms horizon" in rows["fs_cold"]["reason"]
+    assert rows["fs_hot"]["result"] == "miss"
+    assert rows["fs_hot"]["reason"].startswith("the post of bench coldstart exited with 1")
+
+
+def test_start60_counts_a_silent_run_as_a_miss(tmp_path):
+    row = start60_tool().read_run("sf_hot", "", tmp_path)
+    assert row["result"] == "miss" and row["reason"] == "the run printed nothing"
+
+
+def test_start60_keeps_misses_in_its_results(tmp_path):
+    tool = start60_tool()
+    rows = [tool.read_run(corner, text, CASES / corner) | {"wall_min": "1.0"} for corner, text in START60_TEXT.items()]
+    tool.write_results(rows, tmp_path, 0.06, "signoff sim")
+    with open(tmp_path / "start60.csv") as handle:
+        lines = [line for line in handle if not line.startswith("#")]
+    table = list(__import__("csv").DictReader(lines))
+    assert [row["corner"] for row in table] == ["slow_cold", "fs_cold", "fs_hot"]
+    assert [row["result"] for row in table] == ["trip", "miss", "miss"]
+    assert table[0]["t_trip_ms"] == "1.834" and table[1]["t_trip_ms"] == ""
+    assert "generated by tools/start60.py" in (tmp_path / "README.md").read_text().lower()
+    tool.plot(rows, {corner: CASES / corner for corner in START60_TEXT}, tmp_path / "start60.png", 0.06)
+    assert (tmp_path / "start60.png").stat().st_size > 1000
