@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test unit signoff gds png tables startup esro-threshold sweeps clean
+.PHONY: all test unit signoff gds png tables startup esro-threshold sweeps start60 clean
 
 all: test
 
@@ -51,6 +51,10 @@ esro-threshold: gds
 # the start-up model over input and temperature at each corner
 sweeps: gds
 	$(PYTHON) tools/sweeps.py --out results/sweeps
+
+# cold start from 60 mV on transistors at the slow and fast corners and the sf and fs crossings, 5 ms horizon
+start60: gds
+	$(PYTHON) tools/start60.py --out results/start60
 
 clean:
 	rm -rf build
