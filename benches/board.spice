@@ -4,7 +4,9 @@
 .param f_esro=530k f_aux=125k
 
 * generator, 5 ohm
-vgen gen 0 pwl(0 0 1u {vdd})
+* vin_first and t_vin_step give a second step, from vin_first to vdd; the defaults give one step to vdd.
+.param vin_first={vdd} t_vin_step=2u
+vgen gen 0 pwl(0 0 1u {vin_first} {t_vin_step} {vin_first} {t_vin_step+1u} {vdd})
 rgen gen vin 5
 vmeter vin vesro 0
 

@@ -234,12 +234,13 @@ def stress(where):
             except MeasureError as error:
                 problems.append(f"{run}: the ring did not stop ({error})")
         # a held run must cross the trip from the hold with a packet of its own
+        # The coil's energy reaches the rail once the gate falls, so a pulse that ends after the release counts.
         if run != "cold":
             release = release_time(waves)
             if trips.size and trips[0] < release:
                 problems.append(f"{run}: stop rose at {trips[0] * 1e6:.4g} us, while the rail was still held")
-            elif not any(start > release for start, _ in pulses):
-                problems.append(f"{run}: no gate pulse after the release")
+            elif not any(end > release for _, end in pulses):
+                problems.append(f"{run}: no gate pulse ended after the release")
             print(f"* {run}: rail {np.interp(release, t, rail):.4g} V at the release, {release * 1e6:.4g} us")
         if not measure.settled(t, waves["v(xchip.vpump)"], SETTLED_WINDOW, SETTLED_FRACTION):
             problems.append(f"{run}: vpump had not settled by the end")

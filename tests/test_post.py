@@ -147,6 +147,19 @@ def test_stress_withholds_figures_when_the_rail_trips_while_held(tmp_path, capsy
     assert "v1v8_max_v" not in capsys.readouterr().out
 
 
+@pytest.mark.parametrize("release, passes", [(92e-6, True), (95e-6, False)])
+def test_stress_counts_a_packet_that_ends_after_the_release(tmp_path, capsys, release, passes):
+    # the last pulse runs from 90 to 93 us
+    folder = stress_folder(tmp_path, True)
+    write_raw(folder / "stress_warm.raw", chain_waves(True, release=release))
+    if passes:
+        post.stress(folder)
+        assert "v1v8_max_v =" in capsys.readouterr().out
+    else:
+        with pytest.raises(MeasureError, match="warm: no gate pulse ended after the release"):
+            post.stress(folder)
+
+
 def test_stress_needs_every_run(tmp_path):
     with pytest.raises(MeasureError, match="stress_step.raw"):
         post.stress(stress_folder(tmp_path, True, runs=("cold", "warm")))
