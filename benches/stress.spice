@@ -14,7 +14,6 @@ xchip vin d1 d2 g1 g2 lx rail 0 piekick
 * rail hold, released once the ring runs
 * The hold ramps up from 0 V, so the operating point starts with every node at 0. Held at its
 * level from t = 0, res_xhigh_po let the solver settle in a false state of hundreds of volts.
-* At 1 ohm a packet dumped into the hold lifts the rail by a few mV only, short of the trip.
 vhold hold 0 pwl(0 0 50u {v_hold})
 vrelease release 0 pwl(0 {hold_on} {t_release} {hold_on} {t_release+1u} 0)
 shold hold rail release 0 holdswitch

@@ -347,8 +347,10 @@ Held rails
 
 Warm stress hold
    The warm stress run first held the rail at 660 mV, above the rising trip at slow_cold (about 650 mV), so the
-   ring never ran and the run had nothing to show. It now holds the rail at 600 mV, the lowest trip the
-   specification allows.
+   ring never ran and the run had nothing to show. It then held the rail at 600 mV, the lowest trip the
+   specification allows, which is under every trip of the slow_cold spread, so the packet that crosses the trip
+   from just under it was never simulated. The hold now follows the corner's own trip (Stress trip search,
+   below).
 
 Planted g1 fault
    With the pump's phi input tied to vss, the chain at slow_cold with the 16 pF pump still held vpump at
@@ -385,6 +387,92 @@ Bench run time
    runs the unit tests beside the sign-off, and the four configurations side by side. The clean-clone CI run
    of commit 7d6870b then took 28.6 minutes: the unit tests 9.0 beside the sign-off, and signoff/piekick.toml
    20.5 for its spec check and 8.1 for its faults.
+
+Cold start until the trip
+   The coldstart deck ran a fixed 0.4 ms, so the 50 mV figure measured the window and no start slower than
+   0.4 ms could be shown. The deck now sets two breakpoints before its transient with ngspice's ``stop when``.
+   The first needs the rail above 0.5 V and stop above 0.4 V at once (ngspice combines the conditions of one
+   ``stop`` line with a logical and), because at power-up one packet can put the rail into the hysteresis window
+   while the reference still settles, and stop may rise there. The second is the horizon (``.param horizon``,
+   0.6 ms). After a trip the deck drops both, stops again 30 us later and resumes, so the packet that crosses
+   the trip and the ring's stop are kept. The post takes t_trip_ms from the waveform as before. It prints none,
+   and says why in its log, when nothing trips by the horizon or when stop falls again after it rose, and it
+   fails on a run that ends before its horizon with no trip.
+
+   Runs of ``signoff sim signoff/piekick.toml coldstart --corner CORNER --at vdd=VIN`` (esro and dickson
+   extracted, the other cells schematic), timed from the transient analysis time that the deck has ngspice
+   print, with four to six other simulations on the machine:
+
+   ==========  =====  =========  ==============  ===========  ==========
+   Corner      Input  t_trip     Rail peak       Simulated    CPU time
+   ==========  =====  =========  ==============  ===========  ==========
+   tt          100    0.161 ms   863 mV          0.191 ms     2.8 min
+   slow_cold   100    0.219 ms   913 mV          0.249 ms     4.2 min
+   fast_hot    100    0.132 ms   761 mV          0.162 ms     3.1 min
+   tt          50     none       0.31 mV         0.6 ms       9.1 min
+   tt          60     2.364 ms   712 mV          2.394 ms     38.3 min
+   ==========  =====  =========  ==============  ===========  ==========
+
+   The 60 mV run used a 3 ms horizon (``tools/start60.py --corners tt --horizon 3e-3``, a scratch
+   configuration with a 240-minute time-out). The trip times and rail peaks at 100 mV are those of the fixed
+   0.4 ms run. The chain costs about 16 minutes of one core per simulated millisecond here, and the 0.4 ms run
+   took 7 to 9 minutes in CI, so a 0.6 ms horizon costs 10 to 14 minutes there, under half the bench's
+   30-minute time-out. That is the most CI can give, so cold_start_60mv can only pass with a trip inside
+   0.6 ms, and a slower start fails it for want of a figure. ``make start60`` runs the crossings and the two
+   locked extremes at 60 mV with a 5 ms horizon.
+
+Stress trip search
+   The warm and input-step runs hold the rail 10 mV under the corner's rising trip and release it once the ring
+   runs. The chain's own rail crosses the trip within one packet, much faster than the comparator follows, so
+   the trip is read from a copy of the monitor cell on a ramp through 10 kohm in the same deck. With no
+   mismatch samples (the stress rows have none) the copy is the chain's monitor. The first version ramped the
+   copy at 1 V/ms during the cold run and read 678 mV at slow_cold. Held at 663 mV, the chain's monitor
+   tripped during the hold, so the warm run never crossed the trip from below and its post refused the figures.
+   The copy now ramps at 0.25 V/ms, as on the monitor bench, in a first run with the generator held at 0 V
+   and 1 us steps, which takes 6 s. It reads 661 mV at slow_cold, the hold sits at 651 mV, and the warm run's
+   crossing packet starts after the release. At fast_hot the copy reads 699.7 mV, against 699.6 mV on the
+   monitor bench at 70 C with no samples. Each packet that the hold absorbs lifts the rail by about 3 mV, at
+   both 10 and 1 ohm in the hold switch (now 1 ohm).
+
+   The post takes the worst device voltage over all three runs and refuses every figure unless each run
+   pulsed the gate, tripped, stopped the ring and let vpump settle, and unless each held run tripped after
+   its release with a packet that ends after it. Runs that trip before vpump reaches the clamp go on to a
+   fixed end (0.33 ms cold, 0.52 ms after the input step), since the settling check needs 200 us of steady
+   vpump.
+
+Packet after an input step
+   ``signoff sim signoff/piekick.toml stress --corner slow_cold --at vdd=0.2`` (esro and dickson extracted,
+   today's starter): the input stepped from 50 to 200 mV at 0.2 ms with the rail held at 651 mV until just
+   after the step. The ring starts 33 us after the step with vpump at 0.93 V, and its first packet, 6.29 us
+   wide and 2.71 mA at its peak, takes the rail from 651 mV to 1.473 V and lx to 1.961 V, over the 1.95 V of
+   stress_1v8. The warm run, with vpump at the clamp, takes lx to 1.929 V. The cause is the one under One-shot
+   spread: a fixed width carries about four times the 100 mV energy at 200 mV, and from just under the trip
+   the rail ends near 1.47 V. No fix is in place; the starter's redesign must bring this packet under 1.95 V,
+   and the row is listed as missed until it does.
+
+Clamp loop
+   The clamp (three lvt diodes, the 11 Mohm pull-down and the shunt NMOS) closes a loop on vpump. The
+   clamp_step bench runs the extracted ESRO and pump at the corner's input with no starter, lets vpump reach
+   the clamp, and switches a 0.3 uA bench current source on vpump on at 0.3 ms and off at 0.4 ms. The pump's
+   ripple at the ESRO frequency (56 mV peak to peak at slow_cold, 90 mV at fast_hot at 200 mV) is larger than
+   the step's own deviation, so the post averages vpump over one ESRO period before it looks at the loop.
+   The settled level is the mean over the last quarter of each window, the band is 10% of the largest
+   deviation after the edge (the old level included), and each change of side between excursions outside the
+   band counts as one ring. A window whose last quarter still leaves the band fails, since its ringing is
+   undecided. ``signoff sim signoff/piekick.toml clamp_step --corner slow_cold,fast_hot --at vdd=0.2``
+   (extracted pump) gives:
+
+   ==========  ============  ==============  ===================  =====
+   Corner      vpump, idle   Shift at 0.3 uA  Overshoot (on, off)  Rings
+   ==========  ============  ==============  ===================  =====
+   slow_cold   1.759 V       22 mV           0.03, 0.01 mV        0
+   fast_hot    1.301 V       19 mV           0.04, 0.01 mV        0
+   ==========  ============  ==============  ===================  =====
+
+   vpump reaches its new level within 3 to 6 us of each edge (two or three ESRO periods, the average's own
+   period included) with no swing past it. The 20 mV shift shows that vpump stays in the clamp's
+   regulation, since on the pump's own load line (17 to 19 Mohm) 0.3 uA would move it by several volts. Each
+   run takes about 12 s.
 
 Crossed corners
 ---------------
