@@ -441,13 +441,13 @@ Stress trip search
    vpump.
 
 Packet after an input step
-   ``signoff sim signoff/piekick.toml stress --corner slow_cold --at vdd=0.2`` (esro and dickson extracted,
-   today's starter): the input stepped from 50 to 200 mV at 0.2 ms with the rail held at 651 mV until just
-   after the step. The ring starts 33 us after the step with vpump at 0.93 V, and its first packet, 6.29 us
+   In the input-step run at slow_cold (``signoff sim signoff/piekick.toml stress --corner slow_cold --at
+   vdd=0.2``, esro and dickson extracted, today's starter) the input steps from 50 to 200 mV at 0.2 ms, with
+   the rail held at 651 mV until just after the step. The ring starts 33 us after the step with vpump at 0.93 V, and its first packet, 6.29 us
    wide and 2.71 mA at its peak, takes the rail from 651 mV to 1.473 V and lx to 1.961 V, over the 1.95 V of
    stress_1v8. The warm run, with vpump at the clamp, takes lx to 1.929 V. The cause is the one under One-shot
    spread: a fixed width carries about four times the 100 mV energy at 200 mV, and from just under the trip
-   the rail ends near 1.47 V. No fix is in place; the starter's redesign must bring this packet under 1.95 V,
+   the rail ends near 1.47 V. No fix is in place. The starter's redesign must bring this packet under 1.95 V,
    and the row is listed as missed until it does.
 
 Clamp loop
@@ -462,12 +462,12 @@ Clamp loop
    undecided. ``signoff sim signoff/piekick.toml clamp_step --corner slow_cold,fast_hot --at vdd=0.2``
    (extracted pump) gives:
 
-   ==========  ============  ==============  ===================  =====
+   ==========  ============  ===============  ===================  =====
    Corner      vpump, idle   Shift at 0.3 uA  Overshoot (on, off)  Rings
-   ==========  ============  ==============  ===================  =====
-   slow_cold   1.759 V       22 mV           0.03, 0.01 mV        0
-   fast_hot    1.301 V       19 mV           0.04, 0.01 mV        0
-   ==========  ============  ==============  ===================  =====
+   ==========  ============  ===============  ===================  =====
+   slow_cold   1.759 V       22 mV            0.03, 0.01 mV        0
+   fast_hot    1.301 V       19 mV            0.04, 0.01 mV        0
+   ==========  ============  ===============  ===================  =====
 
    vpump reaches its new level within 3 to 6 us of each edge (two or three ESRO periods, the average's own
    period included) with no swing past it. The 20 mV shift shows that vpump stays in the clamp's
