@@ -453,13 +453,13 @@ Packet after an input step
    The three runs at each corner (``signoff sim signoff/piekick.toml stress --corner CORNER --at vdd=0.2``,
    wall time with four to six other simulations on the machine):
 
-   ==========  ===========  ========  ========  ========  ============  ========  ==========
-   Corner      Copy's trip  lx, cold  lx, warm  lx, step  Widest pulse  vpump     Run time
-   ==========  ===========  ========  ========  ========  ============  ========  ==========
-   tt          683.6 mV     1.410 V   1.660 V   1.169 V   4.64 us       1.587 V   13.6 min
-   slow_cold   660.9 mV     1.676 V   1.929 V   1.961 V   6.29 us       1.781 V   15.6 min
-   fast_hot    699.7 mV     1.346 V   1.410 V   1.356 V   2.92 us       1.336 V   10.4 min
-   ==========  ===========  ========  ========  ========  ============  ========  ==========
+   ==========  ===========  ========  ========  ========  ============  ===========  ==========
+   Corner      Copy's trip  lx, cold  lx, warm  lx, step  Widest pulse  vpump, cold  Run time
+   ==========  ===========  ========  ========  ========  ============  ===========  ==========
+   tt          683.6 mV     1.410 V   1.660 V   1.169 V   4.64 us       1.587 V      13.6 min
+   slow_cold   660.9 mV     1.676 V   1.929 V   1.961 V   6.29 us       1.781 V      15.6 min
+   fast_hot    699.7 mV     1.346 V   1.410 V   1.356 V   2.92 us       1.336 V      10.4 min
+   ==========  ===========  ========  ========  ========  ============  ===========  ==========
 
    At every corner the worst 1.8 V device is the auxiliary switch (lx), and the worst native sees 1.38 to
    1.47 V. At tt the ring's first pulse after the step is only 1.35 us wide (0.58 mA), and that small packet
