@@ -31,8 +31,6 @@ xtrip trip_rail trip_stop 0 monitor
 .ic v(g1)=10m v(g2)=-10m
 
 .control
-* A 10 ns step: with 20 ns, gear once stepped into a false state of the monitor's resistor divider.
-
 * trip of the copy, the chain idle
 alterparam vin_first = 0
 alterparam t_vin_step = 2m
@@ -54,6 +52,7 @@ print hold_mv
 alterparam v_hold = $&hold
 
 * cold step
+* A 10 ns step: with 20 ns, gear once stepped into a false state of the monitor's resistor divider.
 alterparam vin_first = $&vin_full
 alterparam t_vin_step = 2u
 alterparam trip_ramp = 0
