@@ -411,9 +411,10 @@ Cold start until the trip
    fast_hot    100    0.132 ms   761 mV          0.162 ms     3.1 min
    tt          50     none       0.31 mV         0.6 ms       9.1 min
    tt          60     2.364 ms   712 mV          2.394 ms     38.3 min
+   fast_hot    60     1.662 ms   719 mV          1.692 ms     26.4 min
    ==========  =====  =========  ==============  ===========  ==========
 
-   The 60 mV run used a 3 ms horizon (``tools/start60.py --corners tt --horizon 3e-3``, a scratch
+   The 60 mV runs used a 3 ms horizon (``tools/start60.py --corners CORNER --horizon 3e-3``, a scratch
    configuration with a 240-minute time-out). The trip times and rail peaks at 100 mV are those of the fixed
    0.4 ms run. The chain costs about 16 minutes of one core per simulated millisecond here, and the 0.4 ms run
    took 7 to 9 minutes in CI, so a 0.6 ms horizon costs 10 to 14 minutes there, under half the bench's
