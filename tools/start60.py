@@ -16,7 +16,7 @@ from piekick import measure  # noqa: E402
 from piekick.post import run_sim, sim_figures  # noqa: E402
 
 CORNERS = ("slow_cold", "fast_hot", "sf_cold", "sf_hot", "fs_cold", "fs_hot")
-# a 5 ms run of the chain takes about 100 minutes of one core
+# the chain costs about 16 minutes of one core per simulated millisecond, so a 5 ms miss takes 80 minutes or more
 MINUTES = 240
 FIELDS = ("corner", "vin_mv", "horizon_ms", "t_trip_ms", "v_rail_peak_mv", "vpump_end_v", "cpu_s", "wall_min", "result",
           "reason")
