@@ -412,10 +412,12 @@ Cold start until the trip
    tt          50     none       0.31 mV         0.6 ms       9.1 min
    tt          60     2.364 ms   712 mV          2.394 ms     38.3 min
    fast_hot    60     1.662 ms   719 mV          1.692 ms     26.4 min
+   slow_cold   60     none       237 mV          2.0 ms       29.7 min
    ==========  =====  =========  ==============  ===========  ==========
 
-   The 60 mV runs used a 3 ms horizon (``tools/start60.py --corners CORNER --horizon 3e-3``, a scratch
-   configuration with a 240-minute time-out). The trip times and rail peaks at 100 mV are those of the fixed
+   The 60 mV runs used a 3 ms horizon at tt and fast_hot and 2 ms at slow_cold (``tools/start60.py
+   --corners CORNER --horizon H``, a scratch configuration with a 240-minute time-out). At slow_cold vpump
+   peaks at 0.71 V and the ring fires three times in 2 ms. The trip times and rail peaks at 100 mV are those of the fixed
    0.4 ms run. The chain costs about 16 minutes of one core per simulated millisecond here, and the 0.4 ms run
    took 7 to 9 minutes in CI, so a 0.6 ms horizon costs 10 to 14 minutes there, under half the bench's
    30-minute time-out. That is the most CI can give, so cold_start_60mv can only pass with a trip inside
@@ -461,6 +463,9 @@ Packet after an input step
    slow_cold   660.9 mV     1.676 V   1.929 V   1.961 V   6.29 us       1.781 V      15.6 min
    fast_hot    699.7 mV     1.346 V   1.410 V   1.356 V   2.92 us       1.336 V      10.4 min
    ==========  ===========  ========  ========  ========  ============  ===========  ==========
+
+   The same bench at the sf, 0 C crossing with high passives (a scratch configuration) reads a trip of
+   745.8 mV, and the warm run's packet takes lx to 2.003 V, so the crossing misses the 1.95 V as well.
 
    At every corner the worst 1.8 V device is the auxiliary switch (lx), and the worst native sees 1.38 to
    1.47 V. At tt the ring's first pulse after the step is only 1.35 us wide (0.58 mA), and that small packet
