@@ -412,7 +412,7 @@ Cold start until the trip
    tt          50     none       0.31 mV         0.6 ms       9.1 min
    tt          60     2.364 ms   712 mV          2.394 ms     38.3 min
    fast_hot    60     1.662 ms   719 mV          1.692 ms     26.4 min
-   slow_cold   60     none       237 mV          2.0 ms       29.7 min
+   slow_cold   60     none       237 mV          2.0 ms       29.8 min
    ==========  =====  =========  ==============  ===========  ==========
 
    The 60 mV runs used a 3 ms horizon at tt and fast_hot and 2 ms at slow_cold (``tools/start60.py
