@@ -56,9 +56,9 @@ esro-threshold: gds
 sweeps: gds
 	$(PYTHON) tools/sweeps.py --out results/sweeps
 
-# cold start from 60 mV on transistors at the slow and fast corners and the sf and fs crossings, 5 ms horizon
+# cold start from 60 mV on transistors at the slow and fast corners and the sf and fs crossings, 3 ms horizon
 start60: gds
-	$(PYTHON) tools/start60.py --out results/start60
+	$(PYTHON) tools/start60.py --out results/start60 --jobs 6
 
 clean:
 	rm -rf build

@@ -64,9 +64,9 @@ xnb a an vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps
 * x charges during the pulse alone and then rests just above the trip. Charged on to vpump, xnd
 * released its channel charge into dn at the reset and put 2.09 V across xpg2 at slow_cold.
 xpo1 xs pb vpump vpump sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 copy of the bias
-xpo2 x gn xs vpump sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ switch, on for the pulse alone
+xpo2 x gn xs vpump sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt switch, on for the pulse alone, so x still charges at the copy's rate with vpump near 0.9 V
 xno x an vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ reset while r3 is low
-xcx x vss sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5 $ 185 fF, 4.2 us at tt, lx under 1.95 V at slow_cold and 200 mV, bottom plate on vss shorts its 15% estimate
+xcx x vss sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5 $ 185 fF, 3.8 us at tt, lx under 1.95 V at slow_cold and 200 mV, bottom plate on vss shorts its 15% estimate
 xpd dn pb vpump vpump sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ detector load, 1:1
 xnd dn x vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.68 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 1/16 of xm1 and a small gate, trips about 0.1 V above vr, a larger share where vr is low (ff, 70 C)
 

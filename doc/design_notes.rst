@@ -285,6 +285,19 @@ One-shot spread
    capacitor and the 16 pF pump (1.07 mA and 0.159 nC into 760 mV, schematic), a pulse that gives 1.0 mA at 100 mV carries about 0.6 nC at 200 mV. Ending the pulse
    at a peak inductor current would meet both, but it needs lx at the starter, which is not one of its ports.
 
+One-shot switch
+   With the stress bench's input step from 50 to 200 mV (rail held 10 mV under the trip), the first packet at
+   slow_cold was 6.29 us wide against 5.8 us at the clamp and took lx to 1.961 V (``signoff sim
+   signoff/piekick.toml stress --corner slow_cold --at vdd=0.2``, esro and dickson extracted). A timing capacitor
+   of 170 fF left that packet exactly as wide, so the one-shot was not ending it. The ring was. In the saved
+   waveform x charged at 13 nA instead of the bias's 20 nA, because the svt switch xpo2 (0.42/0.5 um) sits on
+   the copy's drain and had only about 0.5 V of gate drive with vpump near 0.9 V, so x never reached the
+   detector before r3 fell. The switch is now an lvt PMOS of 1/0.35 um. With the 185 fF capacitor the widest
+   pulse at slow_cold is 5.70 us in all three runs and lx peaks at 1.876 V (same command). The width is about
+   10% shorter at every vpump, because the old switch also slowed x at 1.2 V: the csro_startup bench gives
+   5.40, 3.82 and 2.57 us at slow_cold, tt and fast_hot (6.01, 4.25 and 2.82 us before), and the aux bench at
+   fast_hot gives 11.7 uA (13.9 uA before). These are schematic runs of the starter.
+
 Wide first packets
    The first pulses after the hold releases were 8 to 10 us wide, because the first one-shot was starved
    from a vpump of only 0.75 V. The width no longer follows vpump. In the stress run at slow_cold and 200 mV

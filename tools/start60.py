@@ -16,7 +16,7 @@ from piekick import measure  # noqa: E402
 from piekick.post import run_sim, sim_figures  # noqa: E402
 
 CORNERS = ("slow_cold", "fast_hot", "sf_cold", "sf_hot", "fs_cold", "fs_hot")
-# the chain costs about 16 minutes of one core per simulated millisecond, so a 5 ms miss takes 80 minutes or more
+# the chain costs about 16 minutes of one core per simulated millisecond, so a 3 ms miss takes 50 minutes or more
 MINUTES = 240
 FIELDS = ("corner", "vin_mv", "horizon_ms", "t_trip_ms", "v_rail_peak_mv", "vpump_end_v", "cpu_s", "wall_min", "result",
           "reason")
@@ -158,7 +158,7 @@ def main():
     parser.add_argument("--out", default="results/start60")
     parser.add_argument("--work", default="build/start60")
     parser.add_argument("--vdd", type=float, default=0.06)
-    parser.add_argument("--horizon", type=float, default=5e-3, help="seconds")
+    parser.add_argument("--horizon", type=float, default=3e-3, help="seconds")
     parser.add_argument("--corners", default=",".join(CORNERS))
     parser.add_argument("--jobs", type=int, default=2)
     arguments = parser.parse_args()
