@@ -46,7 +46,7 @@ startup: gds
 
 # the same at the bottom of the generator range
 startup60: gds
-	$(PYTHON) tools/startup.py --vdd 0.06 --out results/startup60 --work build/startup60
+	$(PYTHON) tools/startup.py --vdd 0.06 --horizon 3e-3 --out results/startup60 --work build/startup60
 
 # lowest input at which the loaded ESRO sustains, typical
 esro-threshold: gds

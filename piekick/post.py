@@ -55,8 +55,8 @@ def run_sim(bench, corner, out, at=None, config="signoff/piekick.toml"):
     import subprocess
 
     command = ["signoff", "sim", config, bench, "--corner", corner, "--out", str(out)]
-    if at:
-        command += ["--at", at]
+    for setting in [at] if isinstance(at, str) else at or []:
+        command += ["--at", setting]
     done = subprocess.run(command, cwd=Path(__file__).resolve().parents[1], capture_output=True, text=True)
     return done.returncode, done.stdout + done.stderr
 

@@ -18,8 +18,9 @@ AGREEMENT_PCT = 25.0
 TRACES = {"v(vin)": "vin (V)", "v(xchip.vpump)": "vpump (V)", "v(rail)": "rail (V)", "v(xchip.gate)": "gate (V)"}
 
 
-def signoff_sim(bench, corner, vdd, out):
-    code, text = run_sim(bench, corner, out, at=f"vdd={vdd}")
+def signoff_sim(bench, corner, vdd, out, horizon=None):
+    settings = [f"vdd={vdd}"] + ([f"horizon={horizon}"] if horizon and bench == "coldstart" else [])
+    code, text = run_sim(bench, corner, out, at=settings)
     # --at moves every row of the bench to this input, so only the run's own line is kept
     line = "".join(row + "\n" for row in text.splitlines() if row.startswith(f"{bench} "))
     return code, line, text
@@ -30,6 +31,7 @@ def main():
     parser.add_argument("--out", default="results/startup")
     parser.add_argument("--work", default="build/startup")
     parser.add_argument("--vdd", default="0.1")
+    parser.add_argument("--horizon", help="coldstart bench's horizon in seconds, when a start takes longer than its own")
     parser.add_argument("--reuse", action="store_true", help="compare the runs already in --work and --out")
     arguments = parser.parse_args()
     out, work = ROOT / arguments.out, ROOT / arguments.work
@@ -43,7 +45,8 @@ def main():
         printed, details = log.read_text(), ""
     else:
         with ThreadPoolExecutor(2) as pool:
-            runs = list(pool.map(lambda bench: signoff_sim(bench, "tt", arguments.vdd, work / bench), ("coldstart", "model")))
+            runs = list(pool.map(lambda bench: signoff_sim(bench, "tt", arguments.vdd, work / bench, arguments.horizon),
+                                 ("coldstart", "model")))
         printed, details = runs[0][1] + runs[1][1], runs[0][2][-2000:] + runs[1][2][-2000:]
         (out / "signoff_sim.log").write_text(printed)
     print(printed, end="")
