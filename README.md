@@ -156,24 +156,27 @@ fast_hot) are in signoff/piekick.toml.
 
 | Configuration | Kind | What it holds |
 |---|---|---|
-| signoff/piekick.toml | models | every row of the specification at tt, slow_cold and fast_hot, with esro and dickson extracted; the planted monitor and starter faults |
+| signoff/piekick.toml | models | every row of the specification at tt, slow_cold and fast_hot, with esro and dickson extracted, and the project's own rows (clamp, starter, the start and the charging at 60 mV); the planted monitor and starter faults |
 | signoff/esro.toml | analog | DRC, LVS and extraction of the ESRO pair, the ESRO loaded by the pump sustaining from 60 mV; the planted layout fault |
 | signoff/dickson.toml | analog | DRC, LVS and extraction of the pump and clamp, the clamp leakage at 1.0 V |
-| signoff/crossed.toml | models | own rows at crossed corners of process, temperature and passives (monitor trip and hysteresis with 16 samples, clamp leakage) |
+| signoff/crossed.toml | models | own rows at the sf and fs crossings at 0 and 70 C (monitor trip and hysteresis with 16 samples, clamp leakage, the starter and the charging at 60 mV); the pump's load line |
 
 | Bench | What it runs | Figures |
 |---|---|---|
 | esro | whole chain, differential seed of 20 mV, 0.8 ms | phi_vpp_mv (envelope held within 5% over the last 40 cycles), f_khz beside f0_khz from C2 measured by a small-signal probe, i_in_ua |
 | esro_block | ESRO with its coils loaded by the pump alone, 0.8 ms | as esro |
 | chain | whole chain, rail held at 400 mV until 0.6 ms, then released | t_stop_us, v_rail_peak_mv, withheld when vpump falls below 0.9 V or the phase swing below 0.7 V |
-| coldstart | whole chain from rest, 100 mV step, seeded noise on the phases | v_rail_peak_mv, t_trip_ms |
-| aux | chain without the monitor, stop low, rail held at 760 mV | i_rail_ua, q_packet_nc, i_peak_ma |
+| coldstart | whole chain from rest, a step to the corner's input, seeded noise on the phases, run until 30 us after the trip or a 0.6 ms horizon | v_rail_peak_mv, t_trip_ms (none when nothing trips by the horizon) |
+| aux | chain without the monitor, stop low, rail held at 760 mV (600 mV for the 60 mV row, then run for 3 ms) | i_rail_ua, q_packet_nc, i_peak_ma, withheld while vpump still moves |
 | monitor | rail ramped through 10 kohm, 16 mismatch samples at each corner and at 0 and 70 C | trip_rise_mv, hysteresis_mv, vref_mv |
 | starter | whole chain, rail held at 400 mV, then at 760 mV | i_pump_ua, i_rail_na |
-| csro_startup | csro loaded by the auxiliary stage, vpump ramped in 10 us and in 1 ms through 1 Mohm | on-time, ring frequency and supply current after each ramp |
-| stress | whole chain at 200 mV, from a cold step and from the rail held at 600 mV until 0.4 ms | v1v8_max_v, vnative_max_v, packet peaks, rail, lx and vpump peaks, withheld unless the gate pulses, the rail trips, the ring stops and vpump settles |
+| csro_startup | csro loaded by the auxiliary stage, vpump ramped in 10 us and in 1 ms through 1 Mohm | on-time, ring frequency and supply current after each ramp, widest pulse of each ramp |
+| starter_low | extracted ESRO and pump, csro and aux on one vpump forced from a cold ramp to 0.45 V and then in levels to 1.5 V, each through its own ammeter, 60 mV | lowest running vpump, the starter's share of the pump's output there, loaded level and margin, widest pulse over the pulse at 1.5 V |
+| pump_line | extracted ESRO and pump, vpump forced in falling levels from 1.0 to 0.4 V | pump output at each level (signoff/crossed.toml, no row) |
+| stress | a copy of the monitor ramped for the corner's trip, then the whole chain at 200 mV from a cold step, from the rail held 10 mV under that trip, and after a 50 to 200 mV input step with the rail held there | v1v8_max_v, vnative_max_v (worst of the three runs), widest gate pulse, packet peaks, rail, lx and vpump peaks, withheld unless each run pulses the gate, trips, stops the ring and lets vpump settle |
 | clamp | dickson with vpump forced, phases idle | i_leak_na at 1.0 V, i_sink_1v9_ua |
-| model | command: front end, starter and monitor decks of benches/model/ through the corner's header and netlist, the fit, the start-up model; at tt also the chain with the rail held at 600 mV | t_startup_ms (100 with model_started = 0 when the model does not start within its 100 ms run), rail_current_error_pct |
+| clamp_step | extracted ESRO and pump at 200 mV with vpump in the clamp's regulation, a 0.3 uA load switched on and off | overshoot at each edge, rings (row clamp_ringing) |
+| model | command: front end, starter (at 60 and 100 mV) and monitor decks of benches/model/ through the corner's header and netlist, the fit, the start-up model; at tt also the chain with the rail held at 600 mV | t_startup_ms (100 with model_started = 0 when the model does not start within its 100 ms run), rail_current_error_pct |
 
 The Python measurement code is in piekick/measure.py and piekick/post.py, and runs as each bench's post
 script on the waveforms the deck writes into its run folder. The model bench is piekick/model_bench.py. Each bench's time-out is at least twice its run
