@@ -194,9 +194,11 @@ python3 -m pip install -r requirements.txt && make test
 The first runs the full transistor start-up at typical beside the start-up model at the same corner, and
 writes results/startup/ (both start-up times, their difference and a plot of vin, vpump, the rail and the
 gate). The second runs the unit tests and then `signoff run` on every configuration in signoff/, which is
-what CI does (`.ci/run`). Two longer targets keep their results in results/ as well: `make sweeps` runs the
-model over 50 to 200 mV at 0, 27 and 70 C at each corner, and `make esro-threshold` runs the loaded ESRO from
-15 to 200 mV against the start condition from the native's gms/gmd.
+what CI does (`.ci/run`). Longer targets keep their results in results/ as well, misses included: `make
+sweeps` runs the model over 50 to 200 mV at 0, 27 and 70 C at each corner, `make start60` runs the cold start
+from 60 mV on transistors at slow_cold, fast_hot and the sf and fs crossings with a 3 ms horizon, `make
+startup60` puts the model beside the transistors at 60 mV and tt, and `make esro-threshold` runs the loaded
+ESRO from 15 to 200 mV against the start condition from the native's gms/gmd.
 
 The review of the plan and its covering tests are in doc/design_review.rst, and the failures met while
 designing in doc/design_notes.rst.
