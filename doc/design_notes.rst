@@ -737,6 +737,24 @@ Starter attempts at 60 mV
    threshold would run at fs, 0 C far faster than at sf, 0 C. The next attempt should take the law from
    xrb and the NMOS thresholds that already set the bias, and drop the bias branches to two or three.
 
+Starter budget at 60 mV
+   The arithmetic behind the attempts, for the next one. At fs, 0 C the pump gives about 20 nA at 0.8 V
+   (pump_line bench, falling levels; the starter_low bench's rising levels read more there), so a starter
+   that loads it to about 0.8 V may draw some 15 nA where it first runs. The charging row needs far less
+   than the present ring rate there. With the gate near 0.8 V the lvt switch is strongly on, the coil
+   ramps at vin/L = 182 A/s for the 5.2 us pulse of that corner, and one packet stores about 0.15 nJ and
+   puts about 0.16 nC into a 600 mV rail, so 1 uA needs only about 7 kHz, and the switch's gate then costs
+   about 3 nA. At 100 mV the same cell must still run near 130 kHz at fast_hot with vpump near 1.1 V,
+   because that corner's pulse is the shortest (2.6 us) and aux_current needs 10 uA. So the ring rate must
+   rise more than tenfold between those two points, while one lowest running level serves all seven
+   corners. A rate of (vpump - V0)/R with V0 a threshold of the bias devices gives about four over the
+   corners' spread of V0, R and C. Two ways out are open. The width's spread over the corners (2.6 to 5.4
+   us) could be narrowed, so that fast_hot needs a lower rate at 100 mV, or the ring could run in bursts
+   below a vpump level with hysteresis (a lockout that holds it until vpump has risen by about 0.1 V and
+   lets it run the output capacitor down again). In burst mode the 38 pF that vpump charges carries
+   about 4 pC per burst, some five packets of a 0.8 V gate, and the start from 60 mV is set by the pump's
+   own output rather than by the ring. Neither was simulated in this landing.
+
 Start-up model
 --------------
 
