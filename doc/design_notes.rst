@@ -434,8 +434,9 @@ Cold start until the trip
    0.4 ms run. The chain costs about 16 minutes of one core per simulated millisecond here, and the 0.4 ms run
    took 7 to 9 minutes in CI, so a 0.6 ms horizon costs 10 to 14 minutes there, under half the bench's
    30-minute time-out. That is the most CI can give, so cold_start_60mv can only pass with a trip inside
-   0.6 ms, and a slower start fails it for want of a figure. ``make start60`` runs the crossings and the two
-   locked extremes at 60 mV with a 5 ms horizon.
+   0.6 ms, and a slower start fails it for want of a figure. The row runs at tt alone in CI, since three
+   such runs would not fit its 30 minutes, and ``make start60`` runs the crossings and the two locked
+   extremes at 60 mV with a 3 ms horizon (a 5 ms one would cost 80 minutes of one core for each miss).
 
 Stress trip search
    The warm and input-step runs hold the rail 10 mV under the corner's rising trip and release it once the ring
