@@ -19,8 +19,14 @@ TRACES = {"v(vin)": "vin (V)", "v(xchip.vpump)": "vpump (V)", "v(rail)": "rail (
 
 
 def signoff_sim(bench, corner, vdd, out, horizon=None):
-    settings = [f"vdd={vdd}"] + ([f"horizon={horizon}"] if horizon and bench == "coldstart" else [])
-    code, text = run_sim(bench, corner, out, at=settings)
+    config = "signoff/piekick.toml"
+    if horizon and bench == "coldstart":
+        # a long start outlasts the bench's own time-out, so it runs on make start60's configuration
+        sys.path.insert(0, str(ROOT / "tools"))
+        from start60 import configuration
+
+        config = str(configuration(out.parent / "start60.toml", [corner], float(horizon)).relative_to(ROOT))
+    code, text = run_sim(bench, corner, out, at=f"vdd={vdd}", config=config)
     # --at moves every row of the bench to this input, so only the run's own line is kept
     line = "".join(row + "\n" for row in text.splitlines() if row.startswith(f"{bench} "))
     return code, line, text
