@@ -144,20 +144,23 @@ piekick/model.py describes start-up in three steps, with parameters that the mod
 1. The ESRO builds up to its loaded swing. The bench takes the time from the input step to 90% of the swing,
    starting from its 20 mV seed.
 2. vpump charges the capacitance C_p against the starter: dvpump/dt = (I_pump(vpump) - I_starter(vpump)) / C_p.
-   I_pump is the pump's load line, measured with vpump forced at nine levels from 0.1 to 1.7 V. The reference's
+   I_pump is the pump's load line at the model's input, measured with vpump forced at nine levels from 0.1 to
+   1.7 V. The reference's
    Thevenin form (equations 11 to 13) does not describe this pump, whose output falls by only 61 nA from 0.1 to
    1.3 V where R_T of equation 12 (6.7 Mohm at tt) would drop 180 nA (model bench at tt, clean-clone CI run), so the model uses the line. C_p is the
    output capacitor plus the charge that the stages take as they rise with vpump, measured from a ramp.
-   I_starter is the held starter until the ring runs, then the running one, both measured with vpump forced.
+   I_starter is the held starter until the ring runs steadily, then the running one, both measured with vpump
+   forced.
 3. Once vpump passes the level at which the ring runs, each packet puts Q = E / (rail + Vx) into the hold
    capacitor, f times a second: C_hold drail/dt = Q f - I_monitor(rail) - rail / R_leak. E and Vx come from the
-   charge per packet measured with the rail held at 400 and 760 mV, at each vpump level. Start-up ends at the
-   monitor's rising trip.
+   charge per packet measured with the rail held at 400 and 760 mV, at each vpump level and at both 60 and 100
+   mV of input. Between the two inputs E follows the power law through both values, above 100 mV it goes as
+   the input squared, and below 60 mV at least as fast as that. Start-up ends at the monitor's rising trip.
 
 | Step | Bench deck | Set-up |
 |---|---|---|
 | front end | benches/model/frontend.spice | ESRO with its coils and the pump, vpump forced at falling levels, then ramped at 5 V/ms; a small-signal probe on g1 for C2 |
-| starter | benches/model/starter.spice | csro and aux on the board, vpump forced at thirteen rising levels from 0.2 to 1.6 V, the rail at 400 and then 760 mV at each |
+| starter | benches/model/starter.spice | csro and aux on the board at 60 and at 100 mV, vpump forced at sixteen rising levels from 0.2 to 1.6 V, the rail at 400 and then 760 mV at each |
 | monitor | benches/model/monitor.spice | monitor with the rail forced at 0.2, 0.4 and 0.55 V, then ramped at 0.25 V/ms through the trip |
 | agreement (tt only) | benches/model/rail600.spice | whole chain at 100 mV with the rail held at 600 mV for 0.5 ms |
 
@@ -193,7 +196,7 @@ the clamp holds vpump above it.
 ![start-up model against input and temperature](../results/sweeps/startup_sweep.png)
 
 `make sweeps` (tools/sweeps.py) runs the model bench at each corner at 0, 27 and 70 C, reruns the front end at
-every input from 50 to 200 mV in 10 mV steps, and scales the packet energy from 100 mV as the input squared.
+every input from 50 to 200 mV in 10 mV steps, and carries the starter's packets to each input as above.
 results/sweeps/startup_sweep.csv holds every point and results/sweeps/README the slowest start and any input
 at which the model does not start.
 
