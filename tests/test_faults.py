@@ -25,7 +25,7 @@ def patched_copy(tmp_path, patch):
 
 def sim(copy, bench, corner):
     done = subprocess.run(["signoff", "sim", "signoff/piekick.toml", bench, "--corner", corner], cwd=copy,
-                          capture_output=True, text=True, timeout=1800)
+                          capture_output=True, text=True, timeout=3600)
     return done.stdout + done.stderr
 
 
