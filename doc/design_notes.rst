@@ -298,6 +298,15 @@ One-shot switch
    5.40, 3.82 and 2.57 us at slow_cold, tt and fast_hot (6.01, 4.25 and 2.82 us before), and the aux bench at
    fast_hot gives 11.7 uA (13.9 uA before). These are schematic runs of the starter.
 
+   The change cost the 60 mV start at fast_hot. With the svt switch the coldstart bench tripped 1.66 ms after
+   a 60 mV step there. With the lvt switch ``make start60`` saw vpump peak at 0.52 V and no gate pulse in its
+   3 ms, and the starter_low bench in the sign-off run put the loaded level 108 mV under the lowest running
+   level at fast_hot (21 mV before). The likely cause, not yet confirmed by a run, is the lvt switch's
+   leakage at 70 C with zero gate drive: while the hold keeps r3 low, xno holds x at ground, so the copy xpo1
+   can now pass its current through the switch into xno, and the held starter draws that much more from a
+   pump that gives about 100 nA. Gating the copy off while the hold is on, or a longer switch, would remove
+   that path. Neither was simulated in this landing, and the locked stress row was put first.
+
 Wide first packets
    The first pulses after the hold releases were 8 to 10 us wide, because the first one-shot was starved
    from a vpump of only 0.75 V. The width no longer follows vpump. In the stress run at slow_cold and 200 mV
