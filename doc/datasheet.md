@@ -116,6 +116,48 @@ model's vpump and rail over the transistors' (dashed). The ESRO builds up from t
 vpump rises at about 7 V/ms at first, the ring starts near 0.8 V of vpump, a few packets lift the rail,
 and the monitor stops the ring. results/startup/README gives both start-up times and their difference.
 
+## Start from the bottom of the range
+
+At the bottom of the generator range the pump, not the ESRO, sets what the starter may draw. The ESRO still
+swings the phases by 0.57 to 0.59 V peak to peak at 60 mV at every corner, but the pump's output hardly
+follows vpump below 0.7 V and is lowest at fs, 0 C, where the kit gives the native its highest threshold
+(pump_line bench, extracted ESRO and pump, vpump forced in falling levels):
+
+| 60 mV input | tt | slow_cold | fast_hot | sf, 0 C | sf, 70 C | fs, 0 C | fs, 70 C |
+|---|---|---|---|---|---|---|---|
+| pump output at vpump 0.6 V (nA) | 71 | 43 | 100 | 94 | 111 | 31 | 54 |
+| pump output at vpump 0.8 V (nA) | 69 | 36 | 92 | 92 | 102 | 18 | 47 |
+
+The starter is still the first-phase design. It needs 0.6 to 0.85 V of vpump before its ring runs steadily,
+and at most corners it draws more than the pump gives there, so vpump stalls under that level and the ring
+fires single pulses far apart. Its redesign for a start from 60 mV is open after three recorded attempts
+(signoff/pending and the design notes). The starter_low bench gives its lowest running vpump, its share of
+the pump's output there and the margin of the loaded level over it at each corner; the figures of the
+sign-off run are in the table of electrical characteristics above (rows starter_run_60mv,
+starter_margin_60mv, starter_share_60mv and their crossed rows).
+
+Start-up time from a step of the input to the monitor's rising trip. The model's figures come from `make
+sweeps` (model bench at 27 C at each process and passive corner, esro and dickson extracted, the other cells
+schematic), the transistors' from the coldstart bench (`make startup` at 100 mV, `make start60` at 60 mV, core
+extracted). "none" means no start: for the model within its 100 ms, on transistors within the run's 3 ms.
+
+| Input | tt, model | slow_cold, model | fast_hot, model | Transistors |
+|---|---|---|---|---|
+| 60 mV | none | none | 0.74 ms | 0.55 ms at sf, 70 C and 0.61 ms at sf, 0 C; none at fast_hot in 3 ms |
+| 70 mV | 0.41 ms | 0.49 ms | 0.36 ms | not run |
+| 80 mV | 0.28 ms | 0.33 ms | 0.24 ms | not run |
+| 100 mV | 0.157 ms | 0.188 ms | 0.133 ms | 0.177 ms at tt |
+| 150 mV | 0.065 ms | 0.073 ms | 0.057 ms | not run |
+| 200 mV | 0.036 ms | 0.045 ms | 0.034 ms | not run |
+
+The model finds no start from 60 mV at tt and at slow_cold at 0 and 27 C, where vpump settles just under the
+level at which the ring runs steadily (0.78 to 0.82 V against 0.8 to 0.85 V). On transistors the first-phase
+starter stalls lower still (about 0.65 V at tt), and the slow start that it makes there from single pulses is
+a mode that the model does not describe. At fast_hot the model starts from 60 mV, while the transistors'
+vpump peaks at 0.52 V with no gate pulse in 3 ms. The model's front end at 60 mV gives more output than the
+pump_line bench (108 against 72 nA near 0.7 V at tt), so part of that gap lies in the pump's slow settling
+at 60 mV, which the two benches read differently.
+
 ## ESRO
 
 ![loaded ESRO swing against input](../results/esro_threshold.png)
