@@ -208,10 +208,10 @@ reason there is none) and the test or run that covers it. No limit of the specif
      - The one-shot is unbounded below the bias's working range: the first gate pulse at tt is about 17 us
        wide with vpump near 0.45 V, against 4.2 us once running, and at 60 mV the starter lives there.
      - serious
-     - None in the cell yet. The starter_low bench measures the widest pulse of a cold ramp and of rising
-       levels against the pulse at 1.5 V (12 to 90 times it with the present starter), and three
-       redesign attempts are recorded (design notes, Starter attempts at 60 mV). The one-shot's switch
-       is now lvt, which takes the first packet after a 50 to 200 mV step under 1.95 V.
+     - Not fixed. The starter_low bench measures the widest pulse of a cold ramp and of rising levels
+       against the pulse at 1.5 V, and three redesign attempts are recorded (design notes, Starter attempts
+       at 60 mV). The one-shot's switch is now lvt, which cut the widest pulse at tt from about 19 to about
+       5 times the pulse at 1.5 V but not to 1.1.
      - own rows starter_width_60mv and starter_width_60mv_crossed (listed); stress bench's widest pulse.
    * - P3
      - The warm stress run started the rail at 600 mV, under every trip of the slow_cold spread, so the packet
@@ -219,7 +219,8 @@ reason there is none) and the test or run that covers it. No limit of the specif
      - serious
      - The stress deck reads the corner's own trip from a copy of the monitor on a slow ramp, holds the
        rail 10 mV under it, and adds a run that steps the input from 50 to 200 mV. That run first put lx at
-       1.961 V at slow_cold, and the one-shot's switch went from svt to lvt.
+       1.961 V at slow_cold, because the one-shot's svt switch let the ring end the first pulse. The switch
+       is now lvt, and lx peaks at 1.876 V there.
      - stress_1v8 and stress_native at every corner, worst over the three runs.
    * - P4
      - The clamp's diode stack, pull-down and shunt close a loop on vpump that had no stability run.
