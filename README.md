@@ -61,21 +61,24 @@ Own rows at crossed corners (signoff/crossed.toml, 16 mismatch samples where the
 | clamp_leak_crossed | <= 50 nA |  |  | 46.68 | extracted | pass |
 <!-- end of results -->
 
-The tables above come from the clean-clone CI run of commit 7d6870b (`.ci/run` with an empty HOME), which
-took 29 minutes on 8 cores: the unit tests (99 passed, 9 minutes) ran beside the four `signoff run`s, and the
-spec check of signoff/piekick.toml took 20 minutes and its faults check 8. The open items and their reasons
-are in signoff/pending. Every row of the
-specification is met at every corner with the core extracted, and signoff/piekick.toml signs off. The start-up
-model (model bench) gives 0.15 ms at tt, 0.19 ms at slow_cold and 0.11 ms at fast_hot from a 100 mV step, and
-its rail current at 600 mV agrees with the chain's within 1% at tt. Of the own rows, the monitor's rising trip
-at the fs, 70 C crossing misses 600 mV with mismatch (584 mV worst of 16 samples).
+CI_PARAGRAPH
 
-`make startup` puts the model beside the full transistor start-up at tt: 0.147 ms against 0.161 ms on the
-coldstart bench, 9% apart (results/startup/). `make sweeps` runs the model from 50 to 200 mV at 0, 27 and 70 C
-at each corner (results/sweeps/). It finds no start from 50 mV anywhere and none from 60 mV at the tt and
-slow_cold corners at 0 and 27 C, where vpump stalls just under the level at which the ring runs steadily. On
-transistors at tt and 60 mV (the coldstart deck run for 1.2 ms in a scratch configuration, core extracted) the ring fires single pulses 140 us apart and the rail creeps to 0.35 V in 1.2 ms,
-so the model misses that slow start (signoff/pending, start_60mv_model).
+From the bottom of the generator range the chain still starts only slowly. At 60 mV the pump gives 30 to 110
+nA below 0.7 V of vpump over the corners and the sf and fs crossings, least at fs, 0 C (pump_line bench in
+signoff/crossed.toml), while the first-phase starter needs 0.6 to 0.85 V before its ring runs steadily and
+draws more than the pump gives there at most corners. So vpump stalls and the ring fires single pulses far
+apart. The starter's redesign is open after three recorded attempts (doc/design_notes.rst, Starter attempts
+at 60 mV and Starter budget at 60 mV), and its own rows at 60 mV (starter_low and aux benches) stand in
+signoff/pending with their figures. On transistors (`make start60`, coldstart bench with a 3 ms horizon,
+core extracted) the chain trips 0.55 ms after a 60 mV step at sf, 70 C and 0.61 ms at sf, 0 C, and gives no
+gate pulse in 3 ms at fast_hot. In an earlier run with the first one-shot switch it tripped after 2.36 ms at
+tt and 1.66 ms at fast_hot.
+
+`make startup` puts the model beside the full transistor start-up at tt: 0.157 ms against 0.177 ms on the
+coldstart bench from a 100 mV step, 12% apart (results/startup/). `make sweeps` runs the model from 50 to
+200 mV at 0, 27 and 70 C at each corner (results/sweeps/). It finds a start from 70 mV up everywhere (0.36 to
+0.54 ms), none from 50 mV, and none from 60 mV at tt and slow_cold at 0 and 27 C and at fast_hot at 0 C,
+where vpump settles just under the level at which the ring runs steadily (signoff/pending, start_60mv_model).
 
 The esro bench prints the simulated frequency beside f0 = 1/(2 pi sqrt(C2 L1 (K+1))), with C2 taken from a
 small-signal probe on g1 at the operating point. At 60 mV, with the core extracted (esro bench in the
@@ -88,9 +91,7 @@ bench at tt from 15 to 200 mV with the core extracted (results/esro_threshold.cs
 holds a steady 160 mV peak to peak at 20 mV, 770 mV at 100 mV and 1.19 V at 200 mV, and gives no steady
 oscillation at 15 mV, so the condition and the simulation agree on the 10 mV grid.
 
-The cold start (coldstart bench, core extracted) lifts the rail to 863 mV at tt, 913 mV at slow_cold and 761
-mV at fast_hot, and trips the monitor 0.16, 0.22 and 0.13 ms after the 100 mV step. From 50 mV the starter
-never runs within the 0.4 ms run, because vpump only reaches 0.37 V.
+COLDSTART_PARAGRAPH
 
 ## Off-chip parts
 

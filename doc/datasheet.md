@@ -266,11 +266,14 @@ signoff/pending lists every item that is not met, and CI prints it. In short:
 
 | Item | Figure | Why it stays open |
 |---|---|---|
+| Start from 60 mV on transistors (own row cold_start_60mv, 2 ms) | no trip in the CI run's 0.6 ms at tt; 0.55 and 0.61 ms at the sf crossings, no gate pulse in 3 ms at fast_hot (make start60) | the first-phase starter needs more vpump than the pump gives it at 60 mV at most corners; its redesign is open after three recorded attempts |
+| Starter at 60 mV (own rows on the starter_low bench) | lowest running vpump 0.6 to 0.85 V, a share of the pump's output of 1.2 to 4, pulses up to 94 times the pulse at 1.5 V | as above |
+| Charging at 60 mV (own rows aux_current_60mv, 1 uA) | met only at the sf crossings; no steady ring elsewhere | as above |
+| Start-up model from 60 mV | no start at tt and slow_cold at 0 and 27 C and fast_hot at 0 C | vpump settles just under the level at which the ring runs steadily |
 | Monitor trip at the fs, 70 C crossing (own row trip_rise_crossed) | 584 mV worst of 16 samples, against 600 mV | the kit moves the native's threshold by 43 mV at sf and fs, and the reference follows the native |
 | Three off-chip inductors | five used | the two-stage ESRO needs four coils, as explained under Off-chip parts |
-| First packet of 0.45 nC (plan) | the packet that crosses the trip at slow_cold and 200 mV lifts the rail from 0.6 to 1.41 V | a fixed pulse width cannot meet this and the 1.0 mA peak together; lx stays at 1.90 V, under the 1.95 V row |
-| Packet peak of 1.0 mA (plan) | 0.74 mA at fast_hot and 100 mV | as above; aux_current is met there |
-| Pump load of 0.4 uA (plan) | 0.24 uA at 0.9 V at slow_cold (model bench, CI run) | the 4 pF pump covers the starter's 0.10 uA there, not the plan's budget |
+| First packet of 0.45 nC (plan) | the packet that crosses the trip at slow_cold after a 50 to 200 mV step lifts the rail from 0.65 to 1.39 V | a fixed pulse width cannot meet this and the 1.0 mA peak together; lx stays at 1.88 V, under the 1.95 V row |
+| Packet peak of 1.0 mA (plan) | 0.68 mA at fast_hot and 100 mV | as above; aux_current is met there |
+| Pump load of 0.4 uA (plan) | 0.24 uA at 0.9 V at slow_cold (model bench, CI run of the first phase) | the 4 pF pump covers the starter's 0.10 uA there, not the plan's budget |
 | Stage capacitors of 10 to 20 pF (plan) | 4 pF | the plan assumed a Thevenin pump, and the measured load line replaces that budget |
-| Cold start from 50 mV (stretch) | rail at 0.2 mV after 0.4 ms | vpump reaches only 0.37 V, so the starter never runs |
-| Start-up from 60 mV | model: no start at the tt and slow_cold corners at 0 and 27 C; transistors at tt: rail at 0.35 V after 1.2 ms, still rising | the model's vpump stalls just under the level at which the ring runs steadily, while on transistors the ring fires once every 140 us with vpump at 0.65 V; no row names start-up at 60 mV |
+| Cold start from 50 mV (stretch) | rail at 0.3 mV after the 0.6 ms horizon | vpump reaches only 0.46 V, so the starter never runs |
