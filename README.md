@@ -61,7 +61,9 @@ Own rows at crossed corners (signoff/crossed.toml, 16 mismatch samples where the
 | clamp_leak_crossed | <= 50 nA |  |  | 46.68 | extracted | pass |
 <!-- end of results -->
 
-CI_PARAGRAPH
+The tables above come from the clean-clone CI run of commit 0228861 (`.ci/run` with an empty HOME, 8 cores),
+in which the unit tests (167 passed) ran beside the four `signoff run`s. The open items and their reasons are
+in signoff/pending.
 
 From the bottom of the generator range the chain still starts only slowly. At 60 mV the pump gives 30 to 110
 nA below 0.7 V of vpump over the corners and the sf and fs crossings, least at fs, 0 C (pump_line bench in
@@ -91,7 +93,9 @@ bench at tt from 15 to 200 mV with the core extracted (results/esro_threshold.cs
 holds a steady 160 mV peak to peak at 20 mV, 770 mV at 100 mV and 1.19 V at 200 mV, and gives no steady
 oscillation at 15 mV, so the condition and the simulation agree on the 10 mV grid.
 
-COLDSTART_PARAGRAPH
+The cold start (coldstart bench, core extracted) runs until 30 us after the monitor trips or to its horizon.
+From a 100 mV step it lifts the rail to 752 mV at tt and trips the monitor 0.177 ms after the step (`make
+startup`). From 50 mV the starter never runs within the 0.6 ms horizon, because vpump only reaches 0.46 V.
 
 ## Off-chip parts
 
