@@ -519,6 +519,16 @@ Clamp loop
    regulation, since on the pump's own load line (17 to 19 Mohm) 0.3 uA would move it by several volts. Each
    run takes about 12 s.
 
+CI time with the 60 mV rows
+   The first clean-clone CI run with the benches of the bottom of the range (commit 26bf83d) ran the four
+   configurations and the unit tests side by side on 8 cores with up to about 20 simulations at once, and
+   three runs passed their time-outs there: the chain at tt and the esro bench at slow_cold (15 minutes) and
+   the g1 fault test's chain run. Their figures were not at issue. The time-outs of the chain benches now
+   stand at 30 to 40 minutes, twice what that run needed, and the clean-clone run of commit 0228861 passed in
+   52 minutes (spec check 41, faults 11, unit tests 20 beside them), over the 30 minutes aimed at. The new
+   rows add the aux bench at 60 mV (3 ms of chain) at seven corners, the starter_low bench at seven, four
+   stress runs a corner in place of two and the 0.6 ms cold starts.
+
 Crossed corners
 ---------------
 

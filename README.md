@@ -77,7 +77,7 @@ The tables above come from the clean-clone CI run of commit 0228861 (`.ci/run` w
 which took 52 minutes, over the 30 minutes aimed at: the unit tests (167 passed, 20 minutes) ran beside the
 four `signoff run`s, and the spec check of signoff/piekick.toml took 41 minutes and its faults check 11.
 signoff/esro.toml and signoff/dickson.toml sign off, and signoff/piekick.toml and signoff/crossed.toml end
-OPEN with every failed row listed in signoff/pending. Every row of the specification is met at every corner
+OPEN with every failed row listed in signoff/pending. Every binding row of the specification is met at every corner
 with the core extracted. The open rows are the project's own rows at 60 mV, which the first-phase starter
 misses, and the crossed trip row.
 
