@@ -316,10 +316,7 @@ def starter_low_folder(tmp_path, levels, extra_pulse=None, missing=None):
         when, width = extra_pulse
         gate[(t >= when) & (t < when + width)] = np.interp(when, t, vpump)
     columns = {"time": t, "v(vpump)": vpump, "v(gate)": gate, "i_pump": i_pump, "i_starter": i_starter}
-    names = [name for name in columns if name != missing]
-    rows = np.column_stack([columns[name] for name in names])
-    lines = [" ".join(names)] + [" ".join(f"{value:.9g}" for value in row) for row in rows]
-    (tmp_path / "starter_low.txt").write_text("\n".join(lines) + "\n")
+    write_table(tmp_path / "starter_low.txt", {name: values for name, values in columns.items() if name != missing})
     return tmp_path
 
 
@@ -438,10 +435,7 @@ def aux_folder(tmp_path, periods=20, vpump_slope=0.0, missing=None):
     i_rail = np.where((phase >= 5e-6) & (phase < 6e-6), 100e-6, 0.0)
     vpump = 1.2 + vpump_slope * t
     columns = {"time": t, "v(xchip.gate)": gate, "v(xchip.vpump)": vpump, "i_rail": i_rail, "i_aux": i_aux}
-    names = [name for name in columns if name != missing]
-    rows = np.column_stack([columns[name] for name in names])
-    lines = [" ".join(names)] + [" ".join(f"{value:.9g}" for value in row) for row in rows]
-    (tmp_path / "aux.txt").write_text("\n".join(lines) + "\n")
+    write_table(tmp_path / "aux.txt", {name: values for name, values in columns.items() if name != missing})
     return tmp_path
 
 
