@@ -1,7 +1,7 @@
 Rail monitor testbench
 
 * board hold rail fed through 10 kohm
-* The rail moves at 0.25 V/ms through both trip windows (0.55 to 0.8 V rising, 0.68 to 0.45 V falling) and faster elsewhere. At 1 V/ms the comparator still lags by about 8 mV at ss and 0 C.
+* The rail moves at 0.25 V/ms through both trip windows (0.55 to 0.8 V rising, 0.68 to 0.45 V falling) and faster elsewhere. The comparator still lags at this rate, most at ss and 0 C.
 vsource source 0 pwl(0 0 0.2m 0.55 1.2m 0.8 1.3m 0.9 1.44m 0.76 1.52m 0.76 1.6m 0.68 2.52m 0.45 2.56m 0.4)
 rsource source rail 10k
 chold hold 0 1n

@@ -252,3 +252,9 @@ reason there is none) and the test or run that covers it. No limit of the specif
        crossings before the starter was sized (fs at 0 C gives the least, 28 nA at 0.7 V), fs at 0 C joined
        the crossed corners, and every 60 mV row of the starter and the charging runs at the four crossings.
      - pump_line bench; signoff/crossed.toml.
+   * - D1
+     - The stress figures come from a start seeded on g1 and g2, and the hysteresis from a 0.25 V/ms ramp
+       that the comparator lags.
+     - minor
+     - The datasheet and README state both conditions beside the tables.
+     - stress and monitor benches.

@@ -77,9 +77,11 @@ The tables above come from the clean-clone CI run of commit 0228861 (`.ci/run` w
 which took 52 minutes, over the 30 minutes aimed at: the unit tests (167 passed, 20 minutes) ran beside the
 four `signoff run`s, and the spec check of signoff/piekick.toml took 41 minutes and its faults check 11.
 signoff/esro.toml and signoff/dickson.toml sign off, and signoff/piekick.toml and signoff/crossed.toml end
-OPEN with every failed row listed in signoff/pending. Every binding row of the specification is met at every corner
-with the core extracted. The open rows are the project's own rows at 60 mV, which the first-phase starter
-misses, and the crossed trip row.
+OPEN with every failed row listed in signoff/pending. Every binding row of the specification is met at every
+corner with the core extracted. The open rows are the project's own rows at 60 mV, which the first-phase
+starter misses, and the crossed trip row. The stress runs start with 10 mV and -10 mV on g1 and g2. A chip
+starts from noise, and at the fast corners its ESRO then swings higher while it builds up, so stress_native at
+fast_hot is lower than a real start gives.
 
 From the bottom of the generator range the chain still starts only slowly. At 60 mV the pump gives 30 to 110
 nA below 0.7 V of vpump over the corners and the sf and fs crossings, least at fs, 0 C (pump_line bench in
@@ -189,12 +191,12 @@ fast_hot) are in signoff/piekick.toml.
 | chain | whole chain, rail held at 400 mV until 0.6 ms, then released | t_stop_us, v_rail_peak_mv, withheld when vpump falls below 0.9 V or the phase swing below 0.7 V |
 | coldstart | whole chain from rest, a step to the corner's input, seeded noise on the phases, run until 30 us after the trip or a 0.6 ms horizon | v_rail_peak_mv, t_trip_ms (none when nothing trips by the horizon) |
 | aux | chain without the monitor, stop low, rail held at 760 mV (600 mV for the 60 mV row, then run for 3 ms) | i_rail_ua, q_packet_nc, i_peak_ma, withheld while vpump still moves |
-| monitor | rail ramped through 10 kohm, 16 mismatch samples at each corner and at 0 and 70 C | trip_rise_mv, hysteresis_mv, vref_mv |
+| monitor | rail ramped at 0.25 V/ms through 10 kohm (the hysteresis includes the comparator's delay at that rate), 16 mismatch samples at each corner and at 0 and 70 C | trip_rise_mv, hysteresis_mv, vref_mv |
 | starter | whole chain, rail held at 400 mV, then at 760 mV | i_pump_ua, i_rail_na |
 | csro_startup | csro loaded by the auxiliary stage, vpump ramped in 10 us and in 1 ms through 1 Mohm | on-time, ring frequency and supply current after each ramp, widest pulse of each ramp |
 | starter_low | extracted ESRO and pump, csro and aux on one vpump forced from a cold ramp to 0.45 V and then in levels to 1.5 V, each through its own ammeter, 60 mV | lowest running vpump, the starter's share of the pump's output there, loaded level and margin, widest pulse over the pulse at 1.5 V |
 | pump_line | extracted ESRO and pump, vpump forced in falling levels from 1.0 to 0.4 V | pump output at each level (signoff/crossed.toml, no row) |
-| stress | a copy of the monitor ramped for the corner's trip, then the whole chain at 200 mV from a cold step, from the rail held 10 mV under that trip, and after a 50 to 200 mV input step with the rail held there | v1v8_max_v, vnative_max_v (worst of the three runs), widest gate pulse, packet peaks, rail, lx and vpump peaks, withheld unless each run pulses the gate, trips, stops the ring and lets vpump settle |
+| stress | a copy of the monitor ramped for the corner's trip, then the whole chain at 200 mV from a cold step with 10 mV and -10 mV on g1 and g2, from the rail held 10 mV under that trip, and after a 50 to 200 mV input step with the rail held there | v1v8_max_v, vnative_max_v (worst of the three runs), widest gate pulse, packet peaks, rail, lx and vpump peaks, withheld unless each run pulses the gate, trips, stops the ring and lets vpump settle |
 | clamp | dickson with vpump forced, phases idle | i_leak_na at 1.0 V, i_sink_1v9_ua |
 | clamp_step | extracted ESRO and pump at 200 mV with vpump in the clamp's regulation, a 0.3 uA load switched on and off | overshoot at each edge, rings (row clamp_ringing) |
 | model | command: front end, starter (at 60 and 100 mV) and monitor decks of benches/model/ through the corner's header and netlist, the fit, the start-up model; at tt also the chain with the rail held at 600 mV | t_startup_ms (100 with model_started = 0 when the model does not start within its 100 ms run), rail_current_error_pct |

@@ -116,7 +116,9 @@ Own rows at crossed corners (signoff/crossed.toml, 16 mismatch samples where the
 <!-- end of results -->
 
 Both tables come from the clean-clone CI run of commit 0228861 (`.ci/run`, 52 minutes on 8 cores), as do the
-model's parameters and the monitor plot below.
+model's parameters and the monitor plot below. The stress runs start with 10 mV and -10 mV on g1 and g2. A
+chip starts from noise, and at the fast corners its ESRO then swings higher while it builds up, so
+stress_native at fast_hot is lower than a real start gives.
 
 ## Typical start-up
 
@@ -259,7 +261,9 @@ at which the model does not start.
 ![monitor trip and hysteresis over mismatch](monitor_spread.png)
 
 The plot comes from tools/monitor_plot.py on the monitor bench runs of the same `signoff run` as the table
-above: 16 mismatch samples at each corner, at 0 and 70 C.
+above: 16 mismatch samples at each corner, at 0 and 70 C. The monitor bench ramps the rail at 0.25 V/ms. At
+that rate the comparator's delay widens the hysteresis, most at slow_cold, so the static hysteresis there is
+smaller than the table gives.
 
 ## Layout
 
